@@ -1,0 +1,72 @@
+hulrx wake-up from enable on a -40 dBm 2.45 GHz tone, whole macro with its sequencer
+.include ../circuits/hulrx.sp
+.include mixer_quad.sp
+.include rf_source.sp
+
+.param vdd=1.8 vdd_ao=1.8
+
+* supplies
+vvdd vdd 0 {vdd}
+vvdd_ao vdd_ao 0 {vdd_ao}
+vreference_supply reference_supply 0 {vdd}
+
+* source, -40 dBm available from 50 ohm at 290 K, through the off-chip lg
+vsource emf 0 sin(0 {2*sqrt(2*50*1e-7)} 2.45g)
+xsource emf source rfin rf_source
+
+* macro
+xdut rfin rfout iref clk rst_n en charge0 charge1 charge2 charge3 ready vdd vdd_ao 0 hulrx
+
+* mixer quad on rfout
+vlo lo 0 0.9
+xmixer rfout lo 0 mixer_quad
+
+* clock, reset and enable
+vclock clock_source 0 pulse(0 {vdd_ao} 5n 200p 200p 15.425n 31.25n)
+rclock clock_source clk 100
+vreset reset_source 0 pwl(0 0 50n 0 50.2n {vdd_ao})
+rreset reset_source rst_n 100
+venable enable_source 0 pwl(0 0 200n 0 200.2n {vdd_ao})
+renable enable_source en 100
+
+* charge = 8
+rcharge3 vdd_ao charge3 1k
+rcharge2 charge2 0 1k
+rcharge1 charge1 0 1k
+rcharge0 charge0 0 1k
+
+* the radio switches the reference with en, and it is full 100 ns after en
+ireference reference_supply iref pwl(0 0 290n 0 300n 100u)
+
+* ready into a radio input
+xready_load ready 0 0 vdd_ao vdd_ao ready_load sky130_fd_sc_hd__inv_1
+
+.control
+save rfout en ready vdd vdd_ao reference_supply xdut.fast_charge xdut.xanalog.xcore.rfg
++ vvdd#branch vvdd_ao#branch vreference_supply#branch
+
+* about 20 points a cycle of the tone
+tran 20p 2u 0 20p
+
+* settled power of every supply and the reference
+let supply_power_mw = -1e3 * (v(vdd) * i(vvdd) + v(vdd_ao) * i(vvdd_ao) + v(reference_supply) * i(vreference_supply))
+meas tran power_mw avg supply_power_mw from=1.8u to=2u
+
+* bias of m1 over the ten tone periods before each edge
+let half_rail = v(vdd_ao)[0] / 2
+let tone_periods = 10 / 2.45e9
+meas tran fast_charge_fall_s when v(xdut.fast_charge)=$&half_rail fall=1
+let release_start = fast_charge_fall_s - tone_periods
+meas tran vrfg_release_v avg v(xdut.xanalog.xcore.rfg) from=$&release_start to=$&fast_charge_fall_s
+meas tran ready_rise_s when v(ready)=$&half_rail rise=1
+let ready_start = ready_rise_s - tone_periods
+meas tran vrfg_ready_v avg v(xdut.xanalog.xcore.rfg) from=$&ready_start to=$&ready_rise_s
+let vrfg_step = 1e3 * abs(vrfg_ready_v - vrfg_release_v)
+echo "vrfg_step_mv = $&vrfg_step"
+
+set wr_vecnames
+set wr_singlescale
+wrdata wakeup.dat v(rfout) v(en) v(ready)
+.endc
+
+.end

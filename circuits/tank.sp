@@ -1,0 +1,13 @@
+* output tank, tuned to 2.45 GHz with the mixer quad on out
+.subckt tank out vdd vss
+
+xltank vdd out coil l=1.8n q=8
+
+* 2.12 pf, set in simulation so that the gain peaks at 2.45 ghz; the input
+* network's slope puts that 20 mhz below the tank's own resonance
+xctune out tune_bottom sky130_fd_pr__cap_mim_m3_1 w=32.4 l=32.4
+
+* 0.5 ohm damps the tank out of band and keeps mu above 1 up to 10 ghz
+rdamp tune_bottom vss sky130_fd_pr__res_generic_m1 w=2 l=8
+
+.ends

@@ -1,0 +1,108 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from hulrx import constants, measure
+from hulrx.errors import MeasurementError
+from hulrx.wrdata import read_wrdata
+
+
+def _environment(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def run_folder():
+    folder = Path(_environment("SIGNOFF_DIR"))
+    if not folder.is_dir():
+        raise MeasurementError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def supply():
+    value = _environment("SIGNOFF_VDD")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD {value!r} is not a number") from None
+
+
+def _scale(table, expected):
+    if table.scale_name != expected:
+        raise MeasurementError(f"{table.path}: the scale is {table.scale_name!r}, not {expected!r}")
+    return table.scale
+
+
+def sparam(folder):
+    table = read_wrdata(folder / constants.SPARAM_FILE, required=[constants.PLANE, constants.RFOUT])
+    frequency = _scale(table, "frequency")
+    for name in (constants.PLANE, constants.RFOUT):
+        if not np.iscomplexobj(table[name]):
+            raise MeasurementError(f"{table.path}: {name} is real, expected the complex .ac vector")
+
+    s11_db = measure.reflection_db(table[constants.PLANE], constants.AC_EMF)
+    gain = measure.gain_db(table[constants.RFOUT], constants.AC_EMF)
+    s11_max, _ = measure.worst_in_band(frequency, s11_db, worst="max")
+    return {
+        "gain_db": measure.value_at(frequency, gain, constants.GAIN_FREQUENCY),
+        "s11_max_db": s11_max,
+    }
+
+
+def noise(folder):
+    table = read_wrdata(folder / constants.NOISE_FILE, required=[constants.INOISE])
+    frequency = _scale(table, "frequency")
+    if np.iscomplexobj(table[constants.INOISE]):
+        raise MeasurementError(f"{table.path}: {constants.INOISE} is complex, expected a real density")
+
+    nf_db = measure.noise_figure_db(table[constants.INOISE])
+    nf_max, _ = measure.worst_in_band(frequency, nf_db, worst="max")
+    return {"nf_max_db": nf_max}
+
+
+def wakeup(folder):
+    vdd = supply()
+    names = [constants.RFOUT, constants.EN, constants.READY]
+    table = read_wrdata(folder / constants.WAKEUP_FILE, required=names)
+    time = _scale(table, "time")
+    if any(np.iscomplexobj(table[name]) for name in names):
+        raise MeasurementError(f"{table.path}: a transient vector is complex")
+
+    result = measure.wakeup(time, table[constants.RFOUT], table[constants.EN], table[constants.READY], vdd)
+    return {
+        "ready_us": result.ready_us,
+        "gain_error_db": result.gain_error_db,
+        "gain_db": result.gain_db,
+    }
+
+
+COMMANDS = {"sparam": sparam, "noise": noise, "wakeup": wakeup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m hulrx.post", description="Figures from a bench's wrdata files.")
+    parser.add_argument("bench", choices=sorted(COMMANDS))
+    arguments = parser.parse_args(argv)
+
+    try:
+        figures = COMMANDS[arguments.bench](run_folder())
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is {value}, not a finite number")
+    except MeasurementError as error:
+        print(f"hulrx.post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+    # print only once every figure is known, so a failure leaves nothing on stdout
+    sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
