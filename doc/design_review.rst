@@ -22,7 +22,7 @@ been done once for the record, its result is in the last column with the run tha
      - R1 10 kOhm (with S_div) and R2 30 kOhm put CASG at 0.75 VDD. The sizing script checks Vds - Vdsat of M1 at ss_cold and the mirror
        ratio at every corner.
      - sparam prints ``vds_vdsat_m1_v`` and ``mirror_ratio``; the gain row at ss_cold.
-     - RECORD_R1
+     - ``signoff run signoff/hulrx.toml``, schematic: Vds - Vdsat of M1 is 0.369 V at tt and 0.192 V at ss_cold (least 0.183 V, ss_hot); mirror ratio 39.3 to 42.5. Project rows headroom and mirror_ratio.
    * - R2
      - nfet switches on the bias node have near-zero overdrive at ss_cold, so the fast charge stalls 50 to 120 mV short and the gain at
        READY is 2.5 to 4 dB low.
@@ -30,14 +30,14 @@ been done once for the record, its result is in the last column with the run tha
      - S_cut moves into the source of M3 and switches at VSS. S_fc is an lvt nfet and pfet in parallel that shows at most 2 kOhm from
        0 to 1 V at ss_cold.
      - wakeup at ss_cold prints ``vrfg_release_v`` and ``vrfg_ready_v``; the switch bench prints ``s_fc_max_ohm`` at ss_cold and ff_hot.
-     - RECORD_R2
+     - ``signoff run signoff/hulrx.toml``, schematic, wakeup at ss_cold with CHARGE = 8: V(RFG) 0.9075 V at release and 0.9074 V at READY. S_fc 1253 ohm at ss_cold (project row fast_charge_switch); the gate moves by at most 0.83 mV from release to READY (project row release_step).
    * - R3
      - Taking the settled gain from the last window of a short run passes a slow tail (a real 2 dB error reads 0.86 dB).
      - serious
      - gain_error_db is the largest distance over every window from READY to the end. The settled gain is the mean of the last two
        windows, and the measurement fails if they differ by more than 0.05 dB.
      - pytest case with a 3 us tail, which must fail.
-     - RECORD_R3
+     - ``test_slow_tail_fails`` in tests/test_wakeup.py. The rule of the two last windows alone did not catch a 3 us tail, so the measurement also extrapolates the tail (design notes, Benches).
    * - R4
      - Gain had no single definition. S21 into a 50 ohm port loads the tank and reads 10.6 dB where the gain into the mixer quad is about
        25 dB, and gain over the EMF differs from gain over the available voltage by 6.02 dB.
@@ -45,25 +45,25 @@ been done once for the record, its result is in the last column with the run tha
      - Gain is 20 log10(\|V(RFOUT)\| / (Vs/2)), defined once in ``hulrx`` and used by sparam, wakeup and the model. sparam has only the
        mixer quad at RFOUT and takes S11 at the source plane.
      - pytest known answers (0 dB into 50 ohm, 6.02 dB into an open); sparam against wakeup gain at tt within 0.2 dB.
-     - RECORD_R4
+     - ``signoff sim`` at tt, schematic: sparam 21.342 dB against wakeup 21.308 dB, 0.034 dB apart. ``test_gain_of_a_50_ohm_source`` in tests/test_rf.py.
    * - R5
      - The longest run (wakeup) is 2 to 4 min a corner, and the planned CI time was too short.
      - serious
      - Stability moves to the second issue and IIP3 to the third. No planted fault is aimed at wakeup.
      - ``.ci/run`` prints the time of each step.
-     - RECORD_R5
+     - ``signoff run signoff/hulrx.toml -j 6`` took 1 min 57 s on 8 cores; one wakeup run takes about 1.5 min a corner on one core. The whole CI run's steps are timed in its log.
    * - R6
      - Lg sized without Cb resonates near 2.64 GHz.
      - minor
      - The sizing script sizes Lg against Ct in series with Cb and the pad.
      - sparam at every corner.
-     - RECORD_R6
+     - sparam, schematic: S11 -12.5 dB (ff_hot) to -14.8 dB (ss_cold). Lg is 5.63 nH once the pad and Ls are solved together (design notes, Input device).
    * - R7
      - The kit model has no gate resistance, so 4 to 7 ohm of poly fingers was missing from NF and S11.
      - minor
      - A kit poly resistor Rg in series with the input, sized from the finger geometry.
      - noise and sparam.
-     - RECORD_R7
+     - noise at tt, schematic: 2.73 dB; Rg of 5.16 ohm is in every run, and a hand run with Rg shorted gave 0.33 dB less.
    * - R8
      - The pad had no capacitance, and 0.2 pF moves S11 at tt by about 3 dB.
      - minor
@@ -75,14 +75,14 @@ been done once for the record, its result is in the last column with the run tha
      - minor
      - Counts below 4 are taken as 4. The datasheet gives the least count that meets the rows at every corner.
      - the sequencer's self-checking bench (not built yet, listed in signoff/pending).
-     - RECORD_R9
+     - the sequencer takes counts below 4 as 4; its self-checking bench is pending.
    * - R10
      - Dropping bias_en needed clock edges, so a radio that stops the clock first keeps 4 mA flowing. Reset released with EN high must
        still wake.
      - minor
      - EN low clears the bias asynchronously, and the wake is level-triggered.
      - the sequencer's self-checking bench (not built yet, listed in signoff/pending).
-     - RECORD_R10
+     - the sequencer clears its outputs asynchronously on EN low; its self-checking bench is pending.
    * - R11
      - mu of at least 1.2 can't hold with near-lossless ports out of band.
      - minor
@@ -100,7 +100,7 @@ been done once for the record, its result is in the last column with the run tha
      - minor
      - M1 and M2 are written so that the 5 um bin is selected, and M3 is its own instance.
      - an operating point at tt comparing one finger with the whole device.
-     - RECORD_R13
+     - hand operating point at tt: 40 fingers of 5 um draw 3.98 mA (40 times 99.45 uA), and one W 200 um instance would draw 4.40 mA. M1 and M2 are one instance per finger.
    * - R14
      - Smaller items: Cb as one 45 um plate breaks capm.6, a few nA printed in uA, tank detuning at the cap corners, device ratings in
        power-down.
@@ -108,7 +108,7 @@ been done once for the record, its result is in the last column with the run tha
      - Cb is split into plates no wider than 40 um. powerdown lists ``idd_ua`` as printed. The tt gain is planned at 20 to 24 dB. The
        datasheet states the ratings.
      - sparam at every corner; powerdown at ff_hot.
-     - RECORD_R14
+     - Cb is two 31.5 um plates. powerdown at ff_hot, schematic: 0.0038 uA.
    * - S1
      - The power-down row needs IREF off, but a wakeup bench with a constant IREF hides the case where the reference starts with EN. With
        EN low and IREF on, IREF flows through Rf and S_gc (about 90 uA). If IREF settles late, READY can rise with M1 off.
@@ -116,4 +116,4 @@ been done once for the record, its result is in the last column with the run tha
      - IREF must be off while EN is low and valid at most 100 ns after EN rises, as the datasheet states. The wakeup bench starts from
        power-down with IREF off and switches it on 100 ns after EN, and the charge hold (8 cycles, 250 ns) covers that delay.
      - wakeup at every corner (gain error from READY on); powerdown at ff_hot with IREF off.
-     - RECORD_S1
+     - ``signoff run signoff/hulrx.toml``, schematic: READY 0.368 us after EN and a gain error of at most 0.019 dB at every corner with IREF full 100 ns after EN; power-down 0.0038 uA at ff_hot with IREF off.

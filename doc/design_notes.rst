@@ -1,0 +1,58 @@
+Design notes
+============
+
+Each design failure met while building the macro is kept here with its cause and its fix. Figures are from schematic runs.
+
+Input device
+------------
+
+**Wide model bin.** One M1 instance of W 200 um with 40 fingers drew 4.40 mA where 40 separate 5 um fingers drew 3.98 mA at the same
+bias. Cause: the model bin is chosen on the instance's width, so the wide instance takes the wide bin (nshort_model.8), which is not the
+device that is drawn. Fix: M1 and M2 are written as one instance per 5 um finger, which also gives each finger its own mismatch draw.
+
+**Pad lowers the input resistance.** With Ls from omega_T Ls = 50 ohm (0.71 nH), the 150 fF pad took the real part at the source plane to
+27 ohm and S11 to -10 dB. Cause: the pad capacitance in front of Lg transforms the input resistance down. Fix: the sizing script solves for
+50 ohm at the source plane with the pad, giving Ls 1.06 nH and Lg 5.63 nH.
+
+**Gain short after the input fix.** With the larger Ls a 1.5 nH tank gave 18.4 to 19.0 dB. Cause: the effective transconductance falls as
+Ls rises. Fix: Ltank 1.8 nH with Ctune 2.12 pF.
+
+Bias
+----
+
+**Plain diode mirror.** The mirror ratio was 29 to 38 over the corners instead of 40. Cause: 0.15 um fingers have little output
+resistance, and the diode M3 sits at Vds = Vgs while M1 sits at its cascode's source. Fix: a replica of M2 in the reference branch. One
+replica finger gave 45 at ff_cold, because it leaves M3 below the drain of M1, so the replica is two fingers at half the current density.
+The ratio is now 39.3 to 42.5 at the corners.
+
+**S_cut drop.** A 5 um S_cut dropped 12.8 mV against 8 mV on Ls and pushed the ratio to 44.9. Cause: the switch in M3's source must match
+the drop that M1 sees on Ls. Fix: S_cut is 10 um (64 ohm).
+
+**S_div leakage.** A 10/0.15 um pfet for S_div leaked 0.32 to 0.44 uA at ff_hot with its gate at VDD, most of the power-down current.
+Cause: subthreshold leakage of a short pfet at the fast, hot corner. Fix: 20/0.5 um, with R1 trimmed to 9.52 kOhm so that R1 and the
+switch make 10 kOhm.
+
+**S_fc resistance.** An lvt nfet of 2/0.15 with an lvt pfet of 4/0.35 showed 7.7 kOhm at ss_cold. Cause: both devices are near
+threshold in the middle of the range. Fix: nfet 8/0.15 and pfet 24/0.35, 1.18 kOhm at ss_cold, with the charges at release cancelling to
+within 1.6 mV on the gate node.
+
+Sequencer and macro
+-------------------
+
+**Unknown levels from the input bridges.** fast_charge stayed high after READY rose, and fell only when EN fell. Cause: an adc_bridge
+passes a level between in_low and in_high to Icarus as x, and an x on en acts as an edge of the asynchronous clear, so the flops switched
+without a clock edge. Fix: one threshold at half of VDD_AO, behind kit buffers with sharp edges.
+
+**No time scale in the RTL.** Without a timescale, the ivlng shim stepped the vvp model in units of 1 s, and the outputs never changed.
+Fix: the sequencer carries a timescale of 1 ns / 1 ps.
+
+Benches
+-------
+
+**Source temperature.** A source resistor written with temp=16.85 made noise at 317 K at every corner, and the noise figure read about
+0.2 dB high. Cause: ngspice counts a device's own temperature from TNOM (27 C). Fix: temp=-10.15, which gives 290 K at -40, 27 and 85 C,
+in the one source fixture that all benches share.
+
+**Slow tail passed the settling rule.** A trace with a 2 dB error at READY and a 3 us tail read 0.39 dB, and its last two windows
+differed by only 0.011 dB, so the rule of the two last windows alone let it pass. Fix: the wake-up measurement also extrapolates the tail
+from three equally spaced pairs of windows and fails if the gain would still move by more than 0.05 dB.
