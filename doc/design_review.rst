@@ -51,7 +51,7 @@ been done once for the record, its result is in the last column with the run tha
      - serious
      - Stability moves to the second issue and IIP3 to the third. No planted fault is aimed at wakeup.
      - ``.ci/run`` prints the time of each step.
-     - ``signoff run signoff/hulrx.toml -j 6`` took 1 min 57 s on 8 cores; one wakeup run takes about 1.5 min a corner on one core. The whole CI run's steps are timed in its log.
+     - ``.ci/run`` on a clean clone, 8 cores: install 5 s, build under 1 s, tests 6 s, ``signoff run signoff/hulrx.toml`` 102 s, 113 s in all. One wakeup run takes about 1.5 min a corner on one core.
    * - R6
      - Lg sized without Cb resonates near 2.64 GHz.
      - minor
