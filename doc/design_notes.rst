@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each design failure met while building the macro is kept here with its cause and its fix. Figures are from schematic runs.
+Each design failure met while building the macro is kept here with its cause and its fix. The figures in these notes come from hand ngspice runs and ``signoff sim`` runs on the schematic made while sizing, at tt unless a corner is named. The corner figures of the finished first cut are those of ``signoff run signoff/hulrx.toml`` in the README.
 
 Input device
 ------------

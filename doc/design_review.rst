@@ -57,13 +57,13 @@ been done once for the record, its result is in the last column with the run tha
      - minor
      - The sizing script sizes Lg against Ct in series with Cb and the pad.
      - sparam at every corner.
-     - sparam, schematic: S11 -12.5 dB (ff_hot) to -14.8 dB (ss_cold). Lg is 5.63 nH once the pad and Ls are solved together (design notes, Input device).
+     - ``signoff run signoff/hulrx.toml``, sparam, schematic: S11 -12.5 dB (ff_hot) to -14.8 dB (ss_cold). Lg is 5.63 nH once the pad and Ls are solved together (design notes, Input device).
    * - R7
      - The kit model has no gate resistance, so 4 to 7 ohm of poly fingers was missing from NF and S11.
      - minor
      - A kit poly resistor Rg in series with the input, sized from the finger geometry.
      - noise and sparam.
-     - noise at tt, schematic: 2.73 dB; Rg of 5.16 ohm is in every run, and a hand run with Rg shorted gave 0.33 dB less.
+     - ``signoff run signoff/hulrx.toml``, noise at tt, schematic: 2.73 dB; Rg of 5.16 ohm is in every run, and a hand run with Rg shorted gave 0.33 dB less.
    * - R8
      - The pad had no capacitance, and 0.2 pF moves S11 at tt by about 3 dB.
      - minor
@@ -108,7 +108,7 @@ been done once for the record, its result is in the last column with the run tha
      - Cb is split into plates no wider than 40 um. powerdown lists ``idd_ua`` as printed. The tt gain is planned at 20 to 24 dB. The
        datasheet states the ratings.
      - sparam at every corner; powerdown at ff_hot.
-     - Cb is two 31.5 um plates. powerdown at ff_hot, schematic: 0.0038 uA.
+     - Cb is two 31.5 um plates. ``signoff run signoff/hulrx.toml``, powerdown at ff_hot, schematic: 0.0038 uA.
    * - S1
      - The power-down row needs IREF off, but a wakeup bench with a constant IREF hides the case where the reference starts with EN. With
        EN low and IREF on, IREF flows through Rf and S_gc (about 90 uA). If IREF settles late, READY can rise with M1 off.
