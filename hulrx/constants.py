@@ -37,3 +37,8 @@ RFOUT = "v(rfout)"
 INOISE = "inoise_spectrum"
 EN = "v(en)"
 READY = "v(ready)"
+
+# two-port stability, over the whole sweep of the bench
+STABILITY_BAND = (0.1e9, 10e9)
+STABILITY_PORT1_FILE = "stability_port1.dat"
+STABILITY_PORT2_FILE = "stability_port2.dat"

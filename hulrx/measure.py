@@ -284,6 +284,21 @@ def check_forward(scale, s, point=constants.GAIN_FREQUENCY):
         )
 
 
+def check_driven(scale, s, point=constants.GAIN_FREQUENCY):
+    """Fail unless port 1 carries more in its own run than in the run that drives port 2.
+
+    In the first run port 1 sees (1 + S11) Vs/2, in the second only S12 Vs/2,
+    so an amplifier whose runs were written to each other's files fails here.
+    """
+    driven = value_at(scale, _magnitude_db(1.0 + s[:, 0, 0]), point)
+    undriven = value_at(scale, _magnitude_db(s[:, 0, 1]), point)
+    if not driven > undriven:
+        raise MeasurementError(
+            f"port 1 carries {driven:.3g} dB in its own run and {undriven:.3g} dB when port 2 is driven, "
+            f"at {point:.6g} Hz: the runs are exchanged or port 2 was never driven"
+        )
+
+
 def edwards_sinsky_mu(s):
     """Edwards-Sinsky mu, seen from the load side; above 1 is unconditionally stable."""
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]

@@ -82,7 +82,31 @@ def wakeup(folder):
     }
 
 
-COMMANDS = {"sparam": sparam, "noise": noise, "wakeup": wakeup}
+def _port_run(path):
+    table = read_wrdata(path, required=[constants.PLANE, constants.RFOUT])
+    _scale(table, "frequency")
+    for name in (constants.PLANE, constants.RFOUT):
+        if not np.iscomplexobj(table[name]):
+            raise MeasurementError(f"{table.path}: {name} is real, expected the complex .ac vector")
+    return table
+
+
+def stability(folder):
+    port1 = _port_run(folder / constants.STABILITY_PORT1_FILE)
+    port2 = _port_run(folder / constants.STABILITY_PORT2_FILE)
+    if len(port1) != len(port2) or not np.array_equal(port1.scale, port2.scale):
+        raise MeasurementError(f"{port1.path} and {port2.path} are not on one frequency sweep")
+    frequency = port1.scale
+
+    s = measure.two_port(port1[constants.PLANE], port1[constants.RFOUT], port2[constants.PLANE], port2[constants.RFOUT])
+    measure.check_forward(frequency, s)
+    measure.check_driven(frequency, s)
+    mu = measure.edwards_sinsky_mu(s)
+    mu_min, where = measure.worst_in_band(frequency, mu, band=constants.STABILITY_BAND, worst="min")
+    return {"mu_min": mu_min, "mu_min_ghz": where / 1e9}
+
+
+COMMANDS = {"sparam": sparam, "noise": noise, "wakeup": wakeup, "stability": stability}
 
 
 def main(argv=None):

@@ -1,0 +1,45 @@
+hulrx two-port stability from the source plane to rfout, 0.1 to 10 GHz
+.include ../circuits/hulrx_analog.sp
+.include mixer_quad.sp
+.include rf_source.sp
+
+.param vdd=1.8 vdd_ao=1.8
+
+* supplies and control levels, macro awake
+vvdd vdd 0 {vdd}
+vbias_en bias_en 0 {vdd_ao}
+vbias_en_b bias_en_b 0 0
+vfast_charge fast_charge 0 0
+vfast_charge_b fast_charge_b 0 {vdd_ao}
+ireference vdd iref 100u
+
+* port 1, the 50 ohm source through the off-chip lg
+vport1 emf 0 dc 0 ac 1
+xsource emf plane rfin rf_source
+
+xdut rfin rfout iref bias_en bias_en_b fast_charge fast_charge_b vdd 0 hulrx_analog
+
+* port 2, 50 ohm returned to vdd so that it draws no bias through the tank
+vport2 port2_emf 0 dc {vdd} ac 0
+rport2 port2_emf rfout 50
+
+* mixer quad on rfout
+vlo lo 0 0.9
+xmixer rfout lo 0 mixer_quad
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* 5 mhz steps, port 1 driven
+ac lin 1981 0.1g 10g
+wrdata stability_port1.dat v(plane) v(rfout)
+
+* port 2 driven, port 1 left as its 50 ohm termination
+alter vport1 acmag=0
+alter vport2 acmag=1
+ac lin 1981 0.1g 10g
+wrdata stability_port2.dat v(plane) v(rfout)
+.endc
+
+.end
