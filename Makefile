@@ -1,16 +1,23 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test signoff clean
+.PHONY: all build layout plot test signoff clean
 
 all: build signoff
 
-build: build/hulrx_seq.vvp
+build: build/hulrx_seq.vvp layout
 
 build/hulrx_seq.vvp: rtl/hulrx_seq.sv
 	mkdir -p build
 	iverilog -g2012 -s hulrx_seq -o $@ $<
+
+layout:
+	$(PYTHON_EXE) layout/lna_core.py
+
+plot: layout
+	$(PYTHON_EXE) layout/plot_lna_core.py doc/lna_core_layout.png
 
 signoff: build
 	set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
