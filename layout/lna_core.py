@@ -8,9 +8,11 @@ try:
 except ImportError:
     sys.exit("lna_core.py: the klayout Python module is missing (run with $PYTHON_EXE)")
 
-# mirror group, may grow to 4 and 8 fingers
+# mirror group
 MIRROR_FINGERS = 1
 REPLICA_FINGERS = 2
+MIRROR_MOST = 4
+REPLICA_MOST = 8
 
 OUTPUT = Path("build/layout/lna_core.gds")
 
@@ -104,8 +106,8 @@ class Canvas:
             for y in centred(y1, y2, size, space):
                 self.rect(cut, x, y, x + size, y + size)
 
+    # a port gets its text and a shape on the pin purpose, an inner net a text only
     def label(self, layer, text, x, y, pin=None):
-        """A port gets its text and a shape on the pin purpose, an inner net only a text."""
         if pin:
             layer = layer.replace("label", "pin")
             self.rect(layer, *pin)
@@ -132,9 +134,8 @@ def stack(canvas, low, high, x1, y1, x2, y2):
             canvas.cuts(cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
 
 
+# multi-finger mos, shared diffusion, a contacted gate bar at both ends of the fingers
 class Mos:
-    """Multi-finger MOS with shared diffusion, vertical fingers and a gate bar at both ends."""
-
     def __init__(self, canvas, x, y, fingers, width, length, kind="n", lvt=False, metal=True):
         self.canvas, self.x, self.y = canvas, x, y
         self.fingers, self.width, self.length = fingers, width, length
@@ -190,8 +191,8 @@ class Mos:
     def top_bar(self):
         return self.top + 0.25, self.top + 0.54
 
+    # via1 on the given strips, between two fractions of the finger width
     def vias(self, strips, low, high):
-        """Via1 on the named strips between two fractions of the finger width."""
         y1 = max(self.metal[0] + 0.1, self.y + low * self.width + 0.25)
         y2 = min(self.metal[1] - 0.1, self.y + high * self.width - 0.25)
         for index in strips:
@@ -210,17 +211,15 @@ class Mos:
     def odd(self):
         return range(1, self.fingers + 1, 2)
 
+    # met1 column from x1 to x2 that joins both gate bars
     def gate_side(self, x1, x2):
-        """Join both gate bars with a met1 column beside the diffusion."""
-        self.canvas.rect("met1", min(x1, self.left), self.bottom_bar()[0], max(x2, self.left), self.bottom_bar()[1])
-        self.canvas.rect("met1", min(x1, self.right), self.bottom_bar()[0], max(x2, self.right), self.bottom_bar()[1])
-        self.canvas.rect("met1", min(x1, self.left), self.top_bar()[0], max(x2, self.left), self.top_bar()[1])
-        self.canvas.rect("met1", min(x1, self.right), self.top_bar()[0], max(x2, self.right), self.top_bar()[1])
+        for bar in (self.bottom_bar(), self.top_bar()):
+            self.canvas.rect("met1", min(x1, self.left), bar[0], max(x2, self.right), bar[1])
         self.canvas.rect("met1", x1, self.bottom_bar()[0], x2, self.top_bar()[1])
 
 
+# one finger with gate, source and drain joined on li
 def dummy(canvas, x, y, width, length):
-    """One finger with gate, source and drain joined on li."""
     device = Mos(canvas, x, y, 1, width, length, metal=False)
     for index in (0, 1):
         middle = device.strip(index)
@@ -228,8 +227,8 @@ def dummy(canvas, x, y, width, length):
     return device
 
 
+# cap_mim_m3_1, top plate to met4 through a via3 array; returns the met4 plate
 def mim(canvas, x, y, side, bottom_margin=0.3):
-    """cap_mim_m3_1 with its top plate on met4 through a via3 array."""
     canvas.rect("capm", x, y, x + side, y + side)
     canvas.rect("met3", x - bottom_margin, y - bottom_margin, x + side + bottom_margin, y + side + bottom_margin)
     canvas.rect("met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
@@ -237,8 +236,8 @@ def mim(canvas, x, y, side, bottom_margin=0.3):
     return x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2
 
 
+# straight vertical res_high_po, body from y to y + length; returns the met1 of both heads
 def poly_resistor(canvas, x, y, width, length):
-    """res_high_po, straight and vertical, body from y to y + length; returns both head pads on met1."""
     head = 2.0
     canvas.rect("poly", x, y - head - 0.08, x + width, y + length + head + 0.08)
     canvas.rect("polyres", x, y, x + width, y + length)
@@ -285,8 +284,8 @@ def tap_ring(canvas, x1, y1, x2, y2, width=0.6):
     canvas.rect("met1", x2 - width, y1, x2, y2)
 
 
+# implants from the marked diffusions, with gaps under the spacing rules filled
 def implants(canvas):
-    """Select implants from the marked diffusions, with gaps below the spacing rule filled."""
     def grown(names, amount):
         region = db.Region()
         for name in names:
@@ -322,8 +321,9 @@ def draw(canvas):
     canvas.label("met2.label", "m1_drain", (m1.left + m1.right) / 2, (drain_low + drain_high) / 2)
     out_band = m2.band(m2.odd(), 0.5, 1.0)
 
-    # rfg ring of m1, fed from the left
+    # rfg ring of m1, fed from the left, with the lower bar widened where there is room
     m1.gate_side(-1.9, -0.3)
+    canvas.rect("met1", -1.9, m1.bottom_bar()[1] - 0.95, m1.right, m1.bottom_bar()[1])
     canvas.label("met1.label", "rfg", -1.1, 1.0)
 
     # casg ring of m2, fed from the right
@@ -359,14 +359,19 @@ def draw(canvas):
                  pin=(cex_x - 0.3, cb_y + 10.0, cex_x + 0.5, cb_y + 12.0))
     canvas.label("met4.label", "rfg", cex_top[0] + 2.5, cex_top[3] + 1.0)
 
-    # mirror group beside m1: dummy, m3, dummy; replica above m3
+    # mirror group beside m1: dummy, m3, dummy, with the replica above m3
+    # the iref column and all to its right sit where the largest group still fits,
+    # so that the finger counts can change without moving the rest
+    if not (1 <= MIRROR_FINGERS <= MIRROR_MOST and 1 <= REPLICA_FINGERS <= REPLICA_MOST):
+        fail(f"the mirror group holds up to {MIRROR_MOST} and {REPLICA_MOST} fingers")
     group_x = m1.right + 1.1
     dummy_left = dummy(canvas, group_x, 0.0, width, length)
     m3 = Mos(canvas, dummy_left.right + 0.5, 0.0, MIRROR_FINGERS, width, length)
     dummy_right = dummy(canvas, m3.right + 0.5, 0.0, width, length)
     replica = Mos(canvas, m3.left, m2_y, REPLICA_FINGERS, width, length)
-    group_right = group_x + 2 * (2 * SD + length) + 1.0 + 4 * (length + SD) + SD
-    iref_x = max(group_right, replica.left + 8 * (length + SD) + SD) + 0.4
+    widest = max(MIRROR_MOST * (length + SD) + SD + 1.0 + 2 * (length + 2 * SD),
+                 m3.left - group_x + REPLICA_MOST * (length + SD) + SD)
+    iref_x = group_x + widest + 0.4
 
     # dummies tied to the ring on li
     for device in (dummy_left, dummy_right):
