@@ -11,6 +11,7 @@ except ImportError:
 # mirror group
 MIRROR_FINGERS = 1
 REPLICA_FINGERS = 2
+CUT_FINGERS = 2
 MIRROR_MOST = 4
 REPLICA_MOST = 8
 
@@ -396,15 +397,15 @@ def draw(canvas):
     stack(canvas, "met1", "met2", iref_x, m3.top_bar()[1] - 0.4, iref_x + 0.4, m3.top_bar()[1])
     canvas.rect("met2", iref_x, m3.top_bar()[1] - 0.4, iref_x + 0.4, replica_band[1])
 
-    # s_cut, two 5 um fingers, drain in the middle on mirror_source
+    # s_cut in 5 um fingers, sources outermost on vss, drains on mirror_source
     cut_x = iref_x + 1.4
-    s_cut = Mos(canvas, cut_x, 0.0, 2, width, length)
+    s_cut = Mos(canvas, cut_x, 0.0, CUT_FINGERS, width, length)
     cut_source = s_cut.band(s_cut.even(), 0.0, 0.5)
-    cut_drain = s_cut.vias([1], 0.5, 1.0)
+    cut_drain = s_cut.vias(s_cut.odd(), 0.5, 1.0)
     jog = cut_x - 0.7
     canvas.rect("met2", m3.left, mirror_band[0], jog + 0.4, mirror_band[1])
     canvas.rect("met2", jog, mirror_band[0], jog + 0.4, cut_drain[1])
-    canvas.rect("met2", jog, cut_drain[0], s_cut.strip(1) + 0.13, cut_drain[1])
+    canvas.rect("met2", jog, cut_drain[0], s_cut.strip(CUT_FINGERS - 1) + 0.13, cut_drain[1])
     canvas.label("met2.label", "mirror_source", jog + 0.2, (mirror_band[0] + cut_drain[1]) / 2)
     s_cut.gate_side(s_cut.right + 0.3, s_cut.right + 0.7)
     canvas.label("met1.label", "bias_en", s_cut.right + 0.5, width / 2,
