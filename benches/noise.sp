@@ -11,7 +11,7 @@ vbias_en bias_en 0 {vdd_ao}
 vbias_en_b bias_en_b 0 0
 vfast_charge fast_charge 0 0
 vfast_charge_b fast_charge_b 0 {vdd_ao}
-ireference vdd iref 100u
+ireference vdd iref 400u
 
 * 50 ohm source held at 290 K at every corner, as the noise figure defines it
 vsource emf 0 dc 0 ac 1

@@ -11,7 +11,7 @@ vbias_en bias_en 0 {vdd_ao}
 vbias_en_b bias_en_b 0 0
 vfast_charge fast_charge 0 0
 vfast_charge_b fast_charge_b 0 {vdd_ao}
-ireference vdd iref 100u
+ireference vdd iref 400u
 
 * 50 ohm source at 290 K through the off-chip lg
 vsource emf 0 dc 0 ac 1
@@ -23,11 +23,25 @@ xdut rfin rfout iref bias_en bias_en_b fast_charge fast_charge_b vdd 0 hulrx_ana
 vlo lo 0 0.9
 xmixer rfout lo 0 mixer_quad
 
+* operating-point probes, a finger of m1 and one of the m2 replica held at the
+* terminal voltages of the core's own, because the core's device names do not
+* survive extraction
+eprobe_m1_gate probe_m1_gate 0 xdut.xcore.rfg 0 1
+eprobe_m1_drain probe_m1_drain 0 xdut.xcore.m1_drain 0 1
+eprobe_m1_source probe_m1_source 0 xdut.src 0 1
+xprobe_m1 probe_m1_drain probe_m1_gate probe_m1_source 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+eprobe_replica_gate probe_replica_gate 0 xdut.casg 0 1
+eprobe_replica_drain probe_replica_drain 0 iref 0 1
+eprobe_replica_source probe_replica_source 0 xdut.xcore.m3_drain 0 1
+xprobe_replica probe_replica_drain probe_replica_gate probe_replica_source 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+
 .control
 op
-let vds_vdsat_m1_v = @m.xdut.xcore.xm1_01.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xcore.xm1_01.msky130_fd_pr__nfet_01v8[vdsat]
-let mirror_ratio = l.xdut.xls.lseries#branch / 100u
+let vds_vdsat_m1_v = @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_vdsat_replica_v = @m.xprobe_replica.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe_replica.msky130_fd_pr__nfet_01v8[vdsat]
+let mirror_ratio = l.xdut.xls.lseries#branch / 400u
 echo "vds_vdsat_m1_v = $&vds_vdsat_m1_v"
+echo "vds_vdsat_replica_v = $&vds_vdsat_replica_v"
 echo "mirror_ratio = $&mirror_ratio"
 
 * 5 mhz steps, 17 points in 2.40 to 2.48 ghz

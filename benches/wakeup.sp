@@ -36,7 +36,7 @@ rcharge1 charge1 0 1k
 rcharge0 charge0 0 1k
 
 * the radio switches the reference with en, and it is full 100 ns after en
-ireference reference_supply iref pwl(0 0 290n 0 300n 100u)
+ireference reference_supply iref pwl(0 0 290n 0 300n 400u)
 
 * ready into a radio input
 xready_load ready 0 0 vdd_ao vdd_ao ready_load sky130_fd_sc_hd__inv_1

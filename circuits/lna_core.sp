@@ -96,21 +96,28 @@ xm2_38 out casg m1_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as
 xm2_39 out casg m1_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 xm2_40 out casg m1_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 
-* mirror, one finger of m1 with a dummy each side
-xm3 m3_drain iref mirror_source vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* mirror, four fingers of m1 with a dummy each side
+* four fingers and 400 ua halve the mismatch of one finger, which spread the
+* ratio from 34.8 to 44.0 over 20 samples
+xm3_1 m3_drain iref mirror_source vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xm3_2 m3_drain iref mirror_source vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xm3_3 m3_drain iref mirror_source vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xm3_4 m3_drain iref mirror_source vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 xm3_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm3_dummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * replica of m2, so that m3 sees the drain voltage of m1
-* a plain diode gives a ratio of 29 to 38, because 0.15 um fingers have little
-* output resistance. two fingers at half the current density of m2, because a
-* one-finger replica sees less drain voltage than m2, and with less dibl it
-* leaves m3 below the drain of m1 (ratio 45 at ff_cold)
-xm2_replica_1 iref casg m3_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xm2_replica_2 iref casg m3_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm2_replica_1 iref casg m3_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xm2_replica_2 iref casg m3_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xm2_replica_3 iref casg m3_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xm2_replica_4 iref casg m3_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xm2_replica_5 iref casg m3_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xm2_replica_6 iref casg m3_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xm2_replica_7 iref casg m3_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+xm2_replica_8 iref casg m3_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 
-* mirror cut at vss, 64 ohm, so that m3 rises about as far as m1 does on ls
-xs_cut mirror_source bias_en vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* mirror cut at vss, 16 ohm, so that m3 rises about as far as m1 does on ls
+xs_cut mirror_source bias_en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.525 pd=46.32 ps=52.11
 
 * gate filter, 20 kohm
 xrf iref rfg vss sky130_fd_pr__res_high_po w=0.69 l=41.3

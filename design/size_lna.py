@@ -18,7 +18,12 @@ RS = 50.0
 # power budget
 VDD = 1.8
 ID_BUDGET = 4e-3
-IREF = 100e-6
+IREF = 400e-6
+M3_FINGERS = 4
+
+# cascode gate divider, r2 fixed and r1 with s_div making up the ratio
+CASG_RATIO = 0.72
+R2 = 30e3
 
 # device
 FINGER_W_UM = 5.0
@@ -63,7 +68,7 @@ CORNERS = [
     ("ff_hot", "ff", 1.98, 85),
 ]
 
-SLICE = """* one finger of the cascode and its mirror, with and without the replica of m2
+SLICE = """* one finger of the cascode and one of its mirror, with and without the replica of m2
 .lib {library} {process}
 .temp {temperature}
 vvdd vdd 0 {vdd}
@@ -126,7 +131,7 @@ def library():
 
 def finger_slice(process, vdd, temperature):
     deck = SLICE.format(library=library(), process=process, temperature=temperature,
-                        vdd=vdd, casg=0.75 * vdd, iref=IREF)
+                        vdd=vdd, casg=CASG_RATIO * vdd, iref=IREF / M3_FINGERS)
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "slice.sp"
         path.write_text(deck)
@@ -188,8 +193,8 @@ def main():
     q_l = np.sqrt(1 + 1 / p)
     c_t = 1 / (OMEGA0 * q_l * RS)
 
-    # fingers from the current budget, one finger per unit of IREF
-    fingers = int(round(ID_BUDGET / IREF))
+    # fingers from the current budget, at the current density of the mirror
+    fingers = int(round(ID_BUDGET / IREF * M3_FINGERS))
     width_um = fingers * FINGER_W_UM
 
     # device from one finger in the cascode slice at tt
@@ -267,25 +272,27 @@ def main():
     show("c_tune_f", c_tune)
     show("c_tune_side_um", mim_side_um(c_tune))
     show("rf_l_um", high_po_length_um(20e3))
-    show("r1_l_um", high_po_length_um(10e3 - S_DIV_ON))
-    show("r2_l_um", high_po_length_um(30e3))
+    show("r1_l_um", high_po_length_um(R2 * (1 - CASG_RATIO) / CASG_RATIO - S_DIV_ON))
+    show("r2_l_um", high_po_length_um(R2))
 
-    # headroom and mirror ratio at the corners; plain is a diode mirror without the replica
-    worst_headroom = None
+    # headroom of m1 and of the replica, and the mirror ratio, at the corners;
+    # plain is a diode mirror without the replica
+    failures = []
     for name, process, vdd, temperature in CORNERS:
         point = device if name == "tt" else finger_slice(process, vdd, temperature)
         headroom = point["m1_vds"] - point["m1_vdsat"]
+        replica_headroom = point["m2_replica_vds"] - point["m2_replica_vdsat"]
         show(f"vds_vdsat_m1_{name}_v", headroom)
         show(f"mirror_ratio_{name}", fingers * point["m1_id"] / IREF)
         show(f"mirror_ratio_plain_{name}", fingers * point["m1_plain_id"] / IREF)
-        show(f"vds_vdsat_m2_replica_{name}_v", point["m2_replica_vds"] - point["m2_replica_vdsat"])
-        if name == "ss_cold":
-            worst_headroom = headroom
-    if worst_headroom < 0.1:
-        print("size_lna.py: Vds - Vdsat of m1 is under 0.1 V at ss_cold", file=sys.stderr)
-        return 1
-    return 0
-
+        show(f"vds_vdsat_m2_replica_{name}_v", replica_headroom)
+        if headroom < 0.1:
+            failures.append(f"Vds - Vdsat of m1 is under 0.1 V at {name}")
+        if replica_headroom < 0.05:
+            failures.append(f"Vds - Vdsat of the m2 replica is under 0.05 V at {name}")
+    for failure in failures:
+        print(f"size_lna.py: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 if __name__ == "__main__":
     sys.exit(main())
