@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout plot test signoff clean
+.PHONY: all build layout plot test signoff crossings clean
 
 all: build signoff
 
@@ -21,6 +21,11 @@ plot: layout
 
 signoff: build
 	set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ff_hot_low_supply,ss_cold_high_supply,ss_passives_low,ff_passives_high
+crossings: build
+	signoff sim design/crossings.toml sparam noise switch wakeup powerdown --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 test:
 	$(PYTHON) -m pytest -q
