@@ -2,16 +2,13 @@ hulrx small-signal gain and input match into the mixer quad
 .include ../circuits/hulrx_analog.sp
 .include mixer_quad.sp
 .include rf_source.sp
+.include awake_controls.sp
 
 .param vdd=1.8 vdd_ao=1.8
 
-* supplies and control levels, macro awake
+* supply, control levels and reference, macro awake
 vvdd vdd 0 {vdd}
-vbias_en bias_en 0 {vdd_ao}
-vbias_en_b bias_en_b 0 0
-vfast_charge fast_charge 0 0
-vfast_charge_b fast_charge_b 0 {vdd_ao}
-ireference vdd iref 400u
+xcontrols vdd iref bias_en bias_en_b fast_charge fast_charge_b awake_controls
 
 * 50 ohm source at 290 K through the off-chip lg
 vsource emf 0 dc 0 ac 1
@@ -39,7 +36,7 @@ xprobe_replica probe_replica_drain probe_replica_gate probe_replica_source 0 sky
 op
 let vds_vdsat_m1_v = @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe_m1.msky130_fd_pr__nfet_01v8[vdsat]
 let vds_vdsat_replica_v = @m.xprobe_replica.msky130_fd_pr__nfet_01v8[vds] - @m.xprobe_replica.msky130_fd_pr__nfet_01v8[vdsat]
-let mirror_ratio = l.xdut.xls.lseries#branch / 400u
+let mirror_ratio = l.xdut.xls.lseries#branch / @i.xcontrols.ireference[dc]
 echo "vds_vdsat_m1_v = $&vds_vdsat_m1_v"
 echo "vds_vdsat_replica_v = $&vds_vdsat_replica_v"
 echo "mirror_ratio = $&mirror_ratio"

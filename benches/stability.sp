@@ -2,16 +2,13 @@ hulrx two-port stability from the source plane to rfout, 0.1 to 10 GHz
 .include ../circuits/hulrx_analog.sp
 .include mixer_quad.sp
 .include rf_source.sp
+.include awake_controls.sp
 
 .param vdd=1.8 vdd_ao=1.8
 
-* supplies and control levels, macro awake
+* supply, control levels and reference, macro awake
 vvdd vdd 0 {vdd}
-vbias_en bias_en 0 {vdd_ao}
-vbias_en_b bias_en_b 0 0
-vfast_charge fast_charge 0 0
-vfast_charge_b fast_charge_b 0 {vdd_ao}
-ireference vdd iref 100u
+xcontrols vdd iref bias_en bias_en_b fast_charge fast_charge_b awake_controls
 
 * port 1, the 50 ohm source through the off-chip lg
 vport1 emf 0 dc 0 ac 1
