@@ -6,8 +6,10 @@
 xcb1 rfg in sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcb2 rfg in sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* gate-source capacitor, 0.49 pf
-xcex rfg src sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* gate-source capacitor, 0.35 pf, with the 28 ff that the drawn gate straps
+* add between rfg and src; set on the extracted core, where it lowers the noise
+* figure at ss_hot by 0.8 db against the 0.49 pf of the equations
+xcex rfg src sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * m1, 40 fingers of 5 um
 * one instance per finger, because a single w=200 nf=40 instance selects the
@@ -116,7 +118,8 @@ xm2_replica_6 iref casg m3_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=
 xm2_replica_7 iref casg m3_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 xm2_replica_8 iref casg m3_drain vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 
-* mirror cut at vss, 16 ohm, so that m3 rises about as far as m1 does on ls
+* mirror cut at vss, 19 ohm at tt, so that m3 rises about as far as m1 does
+* on ls
 xs_cut mirror_source bias_en vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.525 pd=46.32 ps=52.11
 
 * gate filter, 20 kohm

@@ -48,6 +48,11 @@ MIM_GROW_UM = 0.15
 # poly and contacts, typical
 POLY_SHEET = 48.2
 POLY_CONTACT = 145.0
+
+# gate of m1 as drawn: poly runs 0.26 um past the diffusion to the bar that
+# holds one licon a finger end, and the met1 bars add about 0.5 ohm
+GATE_EXTENSION_UM = 0.26
+GATE_BARS = 0.5
 HIGH_PO_SHEET = 325.0
 HIGH_PO_HEAD = 345.8312
 HIGH_PO_W_UM = 0.69
@@ -215,10 +220,10 @@ def main():
     v_eff = 2 * i_d / gm
     mobility_cox = gm * L_UM / (v_eff * width_um)
 
-    # gate resistance of the fingers, contacted at both ends
+    # gate resistance of the drawn fingers, contacted at both ends
     r_poly = POLY_SHEET * FINGER_W_UM / (12 * L_UM) / fingers
-    r_contacts = POLY_CONTACT / (2 * fingers)
-    r_g = r_poly + r_contacts
+    r_ends = (POLY_CONTACT + POLY_SHEET * GATE_EXTENSION_UM / L_UM) / (2 * fingers)
+    r_g = r_poly + r_ends + GATE_BARS
     rg_width_um = fingers * L_UM
     rg_length_um = r_g * (rg_width_um + 0.056) / POLY_SHEET
 

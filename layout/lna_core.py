@@ -9,9 +9,9 @@ except ImportError:
     sys.exit("lna_core.py: the klayout Python module is missing (run with $PYTHON_EXE)")
 
 # mirror group
-MIRROR_FINGERS = 1
-REPLICA_FINGERS = 2
-CUT_FINGERS = 2
+MIRROR_FINGERS = 4
+REPLICA_FINGERS = 8
+CUT_FINGERS = 8
 MIRROR_MOST = 4
 REPLICA_MOST = 8
 
@@ -341,8 +341,9 @@ def draw(canvas):
                  pin=(m2.left + 4.0, out_band[0], m2.left + 6.0, out_band[1]))
 
     # cex beside m1, its bottom plate on src and its top plate on rfg
-    cex_side = 15.5
+    cex_side = 13.0
     cex_x = -3.5 - cex_side
+    plates_x = -19.0
     cex_top = mim(canvas, cex_x, -0.6, cex_side)
     stack(canvas, "met1", "met4", -1.8, 3.0, -0.6, 5.0)
     canvas.rect("met4", cex_top[2] - 1.0, 3.0, -0.6, 5.0)
@@ -350,14 +351,14 @@ def draw(canvas):
     # cb, two plates on one met3 bottom plate (in)
     cb_side = 31.5
     cb_y = 17.0
-    cb1_top = mim(canvas, cex_x, cb_y, cb_side)
-    cb2_x = cex_x + cb_side + 2.0
+    cb1_top = mim(canvas, plates_x, cb_y, cb_side)
+    cb2_x = plates_x + cb_side + 2.0
     cb2_top = mim(canvas, cb2_x, cb_y, cb_side)
-    canvas.rect("met3", cex_x, cb_y, cb2_x + cb_side, cb_y + cb_side)
+    canvas.rect("met3", plates_x, cb_y, cb2_x + cb_side, cb_y + cb_side)
     canvas.rect("met4", cb1_top[2] - 1.0, cb_y + 4.0, cb2_top[0] + 1.0, cb_y + cb_side - 4.0)
     canvas.rect("met4", cex_top[0], cex_top[3] - 1.0, cex_top[0] + 5.0, cb1_top[1] + 1.0)
-    canvas.label("met3.label", "in", cex_x - 0.1, cb_y + cb_side / 2,
-                 pin=(cex_x - 0.3, cb_y + 10.0, cex_x + 0.5, cb_y + 12.0))
+    canvas.label("met3.label", "in", plates_x - 0.1, cb_y + cb_side / 2,
+                 pin=(plates_x - 0.3, cb_y + 10.0, plates_x + 0.5, cb_y + 12.0))
     canvas.label("met4.label", "rfg", cex_top[0] + 2.5, cex_top[3] + 1.0)
 
     # mirror group beside m1: dummy, m3, dummy, with the replica above m3
