@@ -36,6 +36,18 @@ switch make 10 kOhm.
 threshold in the middle of the range. Fix: nfet 8/0.15 and pfet 24/0.35, 1.18 kOhm at ss_cold, with the charges at release cancelling to
 within 1.6 mV on the gate node.
 
+**Mirror mismatch.** With one M3 finger the mirror ratio spread from 34.8 to 44.0 over the 20 mismatch samples at tt (sigma 6.5 %),
+and S11 by 2 dB. Cause: one 5/0.15 finger has the area of one mirror unit, and the mismatch of its threshold goes straight into the
+current of M1. Fix: M3 is four fingers with IREF at 400 uA (ratio 10), and the replica eight fingers. Over the same samples the ratio
+spans 9.27 to 10.47 (sigma 3.4 %), the gain 21.09 to 21.44 dB and S11 -15.1 to -14.0 dB (``signoff sim signoff/hulrx.toml sparam
+--corner tt --samples 20``, schematic). The reference costs 0.54 mW more, and power at tt is 7.91 mW.
+
+**Replica at the edge of triode at ff_hot.** With CASG at 0.75 VDD the replica's Vds - Vdsat was 0.008 V at ff_hot, and M3's drain sat
+54 mV below M1's. Cause: CASG follows VDD while Vgs falls at the fast corner, so M1's drain rises above what the replica can pass
+under M3's gate. No tap of a divider from VDD serves both ends, because M1 needs its headroom at 1.62 V and the slow corner. Fix: CASG
+at 0.72 VDD (R1 11.19 kOhm), which balances the two margins: the replica has 0.063 V at ff_hot and M1 0.140 V at ss_hot. M3's drain
+still sits 46 mV below M1's at ff_hot through the replica's lower drain voltage (DIBL), which puts the ratio at 10.52 there.
+
 Sequencer and macro
 -------------------
 
@@ -56,3 +68,28 @@ in the one source fixture that all benches share.
 **Slow tail passed the settling rule.** A trace with a 2 dB error at READY and a 3 us tail read 0.39 dB, and its last two windows
 differed by only 0.011 dB, so the rule of the two last windows alone let it pass. Fix: the wake-up measurement also extrapolates the tail
 from three equally spaced pairs of windows and fails if the gain would still move by more than 0.05 dB.
+
+**Stability bench port.** Port 2 is 50 ohm returned to VDD, so the bench draws no bias through the tank coil while RFOUT sits at VDD. Two
+runs written to each other's files were not always caught by the forward check alone, which compares the two ports' transmissions,
+so the bench also requires |1 + S11| above |S12| at 2.45 GHz, which fails when port 2 was never driven.
+
+Layout
+------
+
+**Wire loads counted twice.** The first extraction of lna_core raised the noise figure at ss_hot from 3.88 to 4.42 dB. Cause: the
+assembly still carried its estimated loads for the Cb and Cex bottom plates, which the extraction now holds (36 fF from in to VSS),
+and the drawn gate straps add 28 fF from rfg to src and 20 fF from rfg to VSS. Fix: hulrx_analog keeps only the loads outside the
+core (pad strap, Ls strap, the line to the mixer, the divider and the reference line).
+
+**Match moved by the drawn core.** With the loads mended, S11 at tt had its minimum at 2.315 GHz and the noise figure at ss_hot was still
+4.42 dB, because the strap capacitance at the gate adds to Ct. Fix: Cex is 13 by 13 um (0.35 pF, against 0.49 pF from the equations),
+Lg 5.8 nH and Ls 1.12 nH, found on the extracted core at every corner. The noise figure at ss_hot is 3.58 dB and S11 is -11.7 dB at
+ff_hot, its worst corner (``signoff run signoff/hulrx.toml``, extracted core).
+
+**Gate resistance as drawn.** Each finger of M1 runs 0.26 um past the diffusion to a poly bar with one licon at each end, and the met1
+bars that feed the bars add about 0.5 ohm. Rg is 6.7 ohm, against 5.16 ohm before the core was drawn, and its kit resistor was resized.
+
+**DRC of the first drawing.** The tap ring's li had 0.08 um gaps at its corners (li.3), li enclosed the contacts of the 6 um pfet
+fingers by only 0.07 um (li.5), met2 enclosed the via of S_cc's drain on the casg bar too little (met2.5), and vias fell outside
+shortened met1 strips (via.4a, via.5a). Fix: the ring's sides are one li strip, strip ends are placed from the contact rows, the via has a
+0.4 um pad, and vias are placed inside their strips.
