@@ -41,12 +41,21 @@ ireference reference_supply iref pwl(0 0 290n 0 300n 100u)
 * ready into a radio input
 xready_load ready 0 0 vdd_ao vdd_ao ready_load sky130_fd_sc_hd__inv_1
 
+* 5 ps trapezoidal steps. The rule moves every resonance down by
+* (omega h)^2/12, and at 20 ps the tone gain read up to 0.49 db off .ac at
+* the cap corners. The tone_gain bench holds this step to .ac.
+.tran 5p 2u 0 5p
+
+* xspice takes a breakpoint as reached only within 1e-10 tmax, so a time
+* point that lands 1e-20 s short of a source edge forces a step too
+* short to solve, and the run stops (timestep too small). minbreak is lost on
+* a tran typed in .control, hence the .tran line above and run.
+.option minbreak=1f
+
 .control
 save rfout en ready vdd vdd_ao reference_supply xdut.fast_charge xdut.xanalog.xcore.rfg
 + vvdd#branch vvdd_ao#branch vreference_supply#branch
-
-* about 20 points a cycle of the tone
-tran 20p 2u 0 20p
+run
 
 * settled power of every supply and the reference
 let supply_power_mw = -1e3 * (v(vdd) * i(vvdd) + v(vdd_ao) * i(vvdd_ao) + v(reference_supply) * i(vreference_supply))

@@ -56,3 +56,26 @@ in the one source fixture that all benches share.
 **Slow tail passed the settling rule.** A trace with a 2 dB error at READY and a 3 us tail read 0.39 dB, and its last two windows
 differed by only 0.011 dB, so the rule of the two last windows alone let it pass. Fix: the wake-up measurement also extrapolates the tail
 from three equally spaced pairs of windows and fails if the gain would still move by more than 0.05 dB.
+
+**Tone gain off .ac at the cap corners.** At a 20 ps step the settled wake-up gain read 0.48 and 0.46 dB below the sparam gain at
+ss_cold and ss_hot, 0.42 and 0.39 dB above it at ff_cold and ff_hot, and 0.03 dB below it at tt. Cause: the trapezoidal rule at a step
+h answers a tone at f as the circuit does at f tan(pi f h) / (pi f h), which is 2.4695 GHz for 2.45 GHz at 20 ps. The tank and the input
+network are detuned at the cap corners, so the tone sits on their slopes. The .ac gain at 2.4695 GHz matched the wake-up gain within
+0.02 dB at every corner. A tone transient of hulrx_analog alone, its bias held by DC sources, read 0.490, 0.119, 0.030 and 0.008 dB
+below .ac at ss_cold for steps of 20, 10, 5 and 2.5 ps, and at each step it matched .ac at the warped frequency within 0.002 dB. The
+wake-up gain at 20 ps differed from that transient only by its shorter steps at the clock edges, which account for it within 0.002 dB,
+so the sequencer, its drivers and the bias path add nothing. The gain at -50 dBm was 0.001 dB above that at -40 dBm, and the windows
+and the cubic resampling read within 0.0012 dB of a least-squares fit to the raw samples. Fix: wakeup steps at 5 ps, which takes 6.2
+to 7.6 min a corner on one core against 1.5 to 1.9 min at 20 ps, and the tone_gain bench holds a 160 ns tone transient at that step
+within 0.2 dB of .ac at every corner.
+
+**Timestep too small at a source edge.** At steps of 10 ps and 5 ps the wake-up transient stopped at ss_cold with "Timestep too small"
+at 67.5 ns (a clock edge) and at 290 ns (the start of the reference ramp). Cause: the step control reaches a source breakpoint through a
+run of equal steps, and the sum of those steps fell 2.9e-21 s short of it at 67.5 ns (10 ps) and 1.5e-20 s short at 290 ns (5 ps).
+ngspice with XSPICE takes a breakpoint as reached only within 10 delmin (1e-10 tmax, 1e-21 s at 10 ps), so it forced a step of that
+length, which could not be solved, and cut it to delmin.
+The clock moved off the grid of the step moved the stop with it, while a pulse width off that grid, or a maximum step of 9.7 ps, ran
+through. The stop stayed at 67.5 ns with d_cosim replaced by constant outputs and with the 100 ohm source resistors shorted, so neither
+the sequencer nor the pin resistors take part. Fix: ``.option minbreak=1f``, so a breakpoint within 1 fs counts as reached. A ``tran``
+typed in ``.control`` ignores ``.option minbreak`` (its time points were identical with and without it), so the analysis is a ``.tran``
+line started by ``run``. wakeup and tone_gain both carry the setting.

@@ -28,10 +28,16 @@ DRIFT_FLOOR_DB = 0.005
 # transient's steps are at most T/16 (25 ps at 2.45 GHz).
 MAX_STEP_PER_PERIOD = 1.0 / 16.0
 
+# tone gain bench: windows from 20 ns on, at the wake-up transient's step
+TONE_FIRST_WINDOW_END = 40e-9
+TRANSIENT_STEP = 5e-12
+
 # data files and vectors written by the benches
 SPARAM_FILE = "sparam.dat"
 NOISE_FILE = "noise.dat"
 WAKEUP_FILE = "wakeup.dat"
+TONE_FILE = "tone_gain.dat"
+TONE_AC_FILE = "tone_gain_ac.dat"
 PLANE = "v(plane)"
 RFOUT = "v(rfout)"
 INOISE = "inoise_spectrum"

@@ -262,6 +262,49 @@ def wakeup(time, rfout, en, ready, vdd, tolerance=constants.SETTLED_TOLERANCE_DB
     )
 
 
+@dataclass
+class ToneGain:
+    tone_gain_db: float
+    ac_gain_db: float
+    difference_db: float
+    window_gains: np.ndarray
+
+
+def tone_gain_difference(time, tone, frequency, ac_out, first_end=constants.TONE_FIRST_WINDOW_END,
+                         step=constants.TRANSIENT_STEP, tolerance=constants.SETTLED_TOLERANCE_DB):
+    """Settled tone gain of a transient less the .ac gain at the tone frequency.
+
+    The transient must step at most step from the first window on, because the
+    trapezoidal rule's error, and so the difference, depends on the step.
+    """
+    time = np.asarray(time, dtype=float)
+    start = first_end - constants.WINDOW
+    inside = time[1:] > start
+    if not np.any(inside):
+        raise MeasurementError(f"the transient ends at {time[-1]:.6g} s, before the first window")
+    largest = float(np.max(np.diff(time)[inside]))
+    if largest > step * (1.0 + 1e-6):
+        raise MeasurementError(
+            f"the transient steps up to {largest * 1e12:.3g} ps from {start:.6g} s on, above {step * 1e12:.3g} ps"
+        )
+
+    _, gains = tone_window_gains(time, tone, first_end)
+    settled = settled_gain(gains, tolerance)
+    tail = extrapolated_tail_db(gains)
+    if tail > tolerance:
+        raise MeasurementError(
+            f"not settled: the tone gain would move another {tail:.3g} dB after the run, above {tolerance:g} dB"
+        )
+
+    ac_gain = value_at(frequency, gain_db(ac_out, constants.AC_EMF), constants.TONE_FREQUENCY)
+    return ToneGain(
+        tone_gain_db=settled,
+        ac_gain_db=ac_gain,
+        difference_db=settled - ac_gain,
+        window_gains=gains,
+    )
+
+
 def two_port(v1_from_port1, v2_from_port1, v1_from_port2, v2_from_port2, emf=constants.AC_EMF):
     """S-parameters (shape n x 2 x 2) from two .ac runs, each driving one Z0 port with EMF emf."""
     if emf == 0:

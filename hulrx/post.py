@@ -82,7 +82,25 @@ def wakeup(folder):
     }
 
 
-COMMANDS = {"sparam": sparam, "noise": noise, "wakeup": wakeup}
+def tone_gain(folder):
+    tran = read_wrdata(folder / constants.TONE_FILE, required=[constants.RFOUT])
+    time = _scale(tran, "time")
+    if np.iscomplexobj(tran[constants.RFOUT]):
+        raise MeasurementError(f"{tran.path}: {constants.RFOUT} is complex, expected the transient")
+    ac = read_wrdata(folder / constants.TONE_AC_FILE, required=[constants.RFOUT])
+    frequency = _scale(ac, "frequency")
+    if not np.iscomplexobj(ac[constants.RFOUT]):
+        raise MeasurementError(f"{ac.path}: {constants.RFOUT} is real, expected the complex .ac vector")
+
+    result = measure.tone_gain_difference(time, tran[constants.RFOUT], frequency, ac[constants.RFOUT])
+    return {
+        "tone_gain_db": result.tone_gain_db,
+        "ac_gain_db": result.ac_gain_db,
+        "gain_difference_db": result.difference_db,
+    }
+
+
+COMMANDS = {"sparam": sparam, "noise": noise, "wakeup": wakeup, "tone_gain": tone_gain}
 
 
 def main(argv=None):

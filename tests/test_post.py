@@ -113,12 +113,12 @@ def test_wakeup_without_supply_fails(tmp_path):
     _failed(run_post("wakeup", tmp_path, SIGNOFF_VDD="1v8"), "not a number")
 
 
-@pytest.mark.parametrize("bench", ["sparam", "noise", "wakeup"])
+@pytest.mark.parametrize("bench", ["sparam", "noise", "wakeup", "tone_gain"])
 def test_missing_folder_variable_fails(bench):
     _failed(run_post(bench, None, SIGNOFF_VDD="1.8"), "SIGNOFF_DIR is not set")
 
 
-@pytest.mark.parametrize("bench", ["sparam", "noise", "wakeup"])
+@pytest.mark.parametrize("bench", ["sparam", "noise", "wakeup", "tone_gain"])
 def test_missing_file_fails(bench, tmp_path):
     _failed(run_post(bench, tmp_path, SIGNOFF_VDD="1.8"), "missing")
 
