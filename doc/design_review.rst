@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. A second review of the
-plan added case S1. Each finding below gives the failing case, its severity, the fix, and the test or run that covers it. Where a run has
-been done once for the record, its result is in the last column with the run that made it.
+plan added case S1, a review of the first cut added T1 and T2, and the change of the mirror that T2 led to was reviewed in the same way
+before it was built (B1 to B8). Each finding below gives the failing case, its severity, the fix, and the test or run that covers it.
+Where a run has been done for the record, its result is in the last column with the run that made it. "Extracted" figures come from
+``signoff run signoff/hulrx.toml`` with lna_core drawn and extracted and the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +24,7 @@ been done once for the record, its result is in the last column with the run tha
      - R1 10 kOhm (with S_div) and R2 30 kOhm put CASG at 0.75 VDD. The sizing script checks Vds - Vdsat of M1 at ss_cold and the mirror
        ratio at every corner.
      - sparam prints ``vds_vdsat_m1_v`` and ``mirror_ratio``; the gain row at ss_cold.
-     - ``signoff run signoff/hulrx.toml``, schematic: Vds - Vdsat of M1 is 0.369 V at tt and 0.192 V at ss_cold (least 0.183 V, ss_hot); mirror ratio 39.3 to 42.5. Project rows headroom and mirror_ratio.
+     - ``signoff run signoff/hulrx.toml``, extracted: Vds - Vdsat of M1 is 0.320 V at tt and 0.150 V at ss_cold (least 0.140 V, ss_hot), with CASG at 0.72 VDD since T2; mirror ratio 9.74 to 10.52 (ratio 10 since T2). Project rows headroom and mirror_ratio; the headroom is read from a bench-side finger held at M1's terminal voltages, which survives extraction.
    * - R2
      - nfet switches on the bias node have near-zero overdrive at ss_cold, so the fast charge stalls 50 to 120 mV short and the gain at
        READY is 2.5 to 4 dB low.
@@ -30,7 +32,7 @@ been done once for the record, its result is in the last column with the run tha
      - S_cut moves into the source of M3 and switches at VSS. S_fc is an lvt nfet and pfet in parallel that shows at most 2 kOhm from
        0 to 1 V at ss_cold.
      - wakeup at ss_cold prints ``vrfg_release_v`` and ``vrfg_ready_v``; the switch bench prints ``s_fc_max_ohm`` at ss_cold and ff_hot.
-     - ``signoff run signoff/hulrx.toml``, schematic, wakeup at ss_cold with CHARGE = 8: V(RFG) 0.9075 V at release and 0.9074 V at READY. S_fc 1253 ohm at ss_cold (project row fast_charge_switch); the gate moves by at most 0.83 mV from release to READY (project row release_step).
+     - ``signoff run signoff/hulrx.toml``, extracted, wakeup at ss_cold with CHARGE = 8: V(RFG) 0.9101 V at release and 0.9103 V at READY. S_fc 1253 ohm at ss_cold (project row fast_charge_switch, schematic); the gate moves by at most 1.03 mV from release to READY (ff_hot, project row release_step).
    * - R3
      - Taking the settled gain from the last window of a short run passes a slow tail (a real 2 dB error reads 0.86 dB).
      - serious
@@ -45,7 +47,7 @@ been done once for the record, its result is in the last column with the run tha
      - Gain is 20 log10(\|V(RFOUT)\| / (Vs/2)), defined once in ``hulrx`` and used by sparam, wakeup and the model. sparam has only the
        mixer quad at RFOUT and takes S11 at the source plane.
      - pytest known answers (0 dB into 50 ohm, 6.02 dB into an open); sparam against wakeup gain at tt within 0.2 dB.
-     - ``signoff sim`` at tt, schematic: sparam 21.342 dB against wakeup 21.308 dB, 0.034 dB apart. ``test_gain_of_a_50_ohm_source`` in tests/test_rf.py.
+     - ``signoff run signoff/hulrx.toml``, extracted, sparam against settled wakeup gain: tt 21.741 / 21.739, ss_cold 19.672 / 19.641, ss_hot 18.403 / 18.373, ff_cold 21.378 / 21.403, ff_hot 19.746 / 19.770 dB, at most 0.031 dB apart with the 5 ps step of T1 (0.48 dB at 20 ps). Project row tone_gain. ``test_gain_of_a_50_ohm_source`` in tests/test_rf.py.
    * - R5
      - The longest run (wakeup) is 2 to 4 min a corner, and the planned CI time was too short.
      - serious
@@ -57,13 +59,13 @@ been done once for the record, its result is in the last column with the run tha
      - minor
      - The sizing script sizes Lg against Ct in series with Cb and the pad.
      - sparam at every corner.
-     - ``signoff run signoff/hulrx.toml``, sparam, schematic: S11 -12.5 dB (ff_hot) to -14.8 dB (ss_cold). Lg is 5.63 nH once the pad and Ls are solved together (design notes, Input device).
+     - ``signoff run signoff/hulrx.toml``, sparam, extracted: S11 -11.7 dB (ff_hot) to -16.4 dB (ss_cold). Lg is 5.8 nH and Ls 1.12 nH, set on the extracted core (design notes, Layout).
    * - R7
      - The kit model has no gate resistance, so 4 to 7 ohm of poly fingers was missing from NF and S11.
      - minor
      - A kit poly resistor Rg in series with the input, sized from the finger geometry.
      - noise and sparam.
-     - ``signoff run signoff/hulrx.toml``, noise at tt, schematic: 2.73 dB; Rg of 5.16 ohm is in every run, and a hand run with Rg shorted gave 0.33 dB less.
+     - ``signoff run signoff/hulrx.toml``, noise, extracted: 2.55 dB at tt and 3.58 dB at ss_hot, with Rg of 6.7 ohm computed from the drawn gate (design notes, Layout). Before the layout a hand run with Rg shorted gave 0.33 dB less.
    * - R8
      - The pad had no capacitance, and 0.2 pF moves S11 at tt by about 3 dB.
      - minor
@@ -87,8 +89,8 @@ been done once for the record, its result is in the last column with the run tha
      - mu of at least 1.2 can't hold with near-lossless ports out of band.
      - minor
      - The stability row is mu of at least 1, printed with its frequency. A small series resistance in the Ctune branch is the damping.
-     - the stability bench (not built yet, listed in signoff/pending).
-     - not run yet
+     - the stability bench at every corner (``stability.mu_min``, locked row stability).
+     - ``signoff run signoff/hulrx.toml``, extracted: least mu 1.012 (ff_cold) to 1.026 (ss_hot), always at 10 GHz; see Stability below.
    * - R12
      - The sequencer runs in d_cosim and draws no current in ngspice.
      - minor
@@ -108,7 +110,7 @@ been done once for the record, its result is in the last column with the run tha
      - Cb is split into plates no wider than 40 um. powerdown lists ``idd_ua`` as printed. The tt gain is planned at 20 to 24 dB. The
        datasheet states the ratings.
      - sparam at every corner; powerdown at ff_hot.
-     - Cb is two 31.5 um plates. ``signoff run signoff/hulrx.toml``, powerdown at ff_hot, schematic: 0.0038 uA.
+     - Cb is two 31.5 um plates. ``signoff run signoff/hulrx.toml``, powerdown at ff_hot, extracted: 0.00033 uA (0.0038 uA with the schematic core, ``signoff sim signoff/hulrx.toml powerdown --schematic``).
    * - S1
      - The power-down row needs IREF off, but a wakeup bench with a constant IREF hides the case where the reference starts with EN. With
        EN low and IREF on, IREF flows through Rf and S_gc (about 90 uA). If IREF settles late, READY can rise with M1 off.
@@ -116,4 +118,201 @@ been done once for the record, its result is in the last column with the run tha
      - IREF must be off while EN is low and valid at most 100 ns after EN rises, as the datasheet states. The wakeup bench starts from
        power-down with IREF off and switches it on 100 ns after EN, and the charge hold (8 cycles, 250 ns) covers that delay.
      - wakeup at every corner (gain error from READY on); powerdown at ff_hot with IREF off.
-     - ``signoff run signoff/hulrx.toml``, schematic: READY 0.368 us after EN and a gain error of at most 0.019 dB at every corner with IREF full 100 ns after EN; power-down 0.0038 uA at ff_hot with IREF off.
+     - ``signoff run signoff/hulrx.toml``, extracted: READY 0.368 us after EN and a gain error of at most 0.024 dB at every corner with IREF full 100 ns after EN; power-down 0.00033 uA at ff_hot with IREF off.
+   * - T1
+     - Settled wakeup gain against sparam gain at a 20 ps step: tt 21.31 / 21.34, ss_cold 18.83 / 19.31, ss_hot 17.56 / 18.02, ff_cold
+       21.61 / 21.19, ff_hot 19.85 / 19.46 dB. At 10 ps and 5 ps the wakeup deck stopped at ss_cold with 'Timestep too small' at 67.5 ns
+       and 290 ns.
+     - serious
+     - The gain difference is the trapezoidal rule's warping: at a step h a tone at f is answered as at f tan(pi f h) / (pi f h), 2.4695
+       GHz for 2.45 GHz at 20 ps. The stop is a source breakpoint missed by 1e-20 s, inside which XSPICE's tolerance of 1e-10 tmax forces a
+       step too short to solve. wakeup runs at 5 ps with ``.option minbreak=1f`` on a ``.tran`` line (design notes, Benches).
+     - project row tone_gain (a 160 ns tone transient and an .ac of hulrx_analog in one deck, within 0.2 dB); R4's run at every corner.
+     - ``signoff run signoff/hulrx.toml``, extracted: tone_gain -0.030 dB (ss_cold) to +0.027 dB (ff_cold); wakeup against sparam within
+       0.031 dB at every corner (R4). No corner stops. One wakeup run takes 6.2 to 7.6 min a corner on one core, against 1.5 to 1.9 min at
+       20 ps.
+   * - T2
+     - The one-finger M3 gave a mirror ratio of 34.8 to 44.0 over 20 tt samples (sigma 6.5 %), S11 moved by 2 dB over the samples, and the
+       replica's Vds - Vdsat was 0.002 to 0.008 V at ff_hot.
+     - serious
+     - M3 is four fingers at 400 uA (ratio 10) with an eight-finger replica, and CASG is 0.72 VDD (design notes, Bias). The change was
+       reviewed before it was built (B1 to B8).
+     - project rows replica_headroom (at least 0.05 V, every corner), mirror_ratio_mismatch (9 to 11 over 20 tt samples), s11_mismatch
+       (tt and ff_hot) and nf_mismatch (tt and ss_hot), 20 samples each.
+     - ``signoff run signoff/hulrx.toml``, extracted: replica 0.063 V at ff_hot; ratio 9.38 to 10.29 over the tt samples (sigma 3.4 %);
+       S11 at most -11.6 dB over the ff_hot samples (``signoff sim signoff/hulrx.toml sparam --corner ff_hot --samples 20``); NF at most
+       3.63 dB over the ss_hot samples; gain 21.60 to 21.89 dB over the tt samples.
+   * - B1
+     - The comment of the divider gave R1 as 10.7 kOhm, which with 0.48 kOhm of S_div and 30 kOhm puts CASG at 0.7285 VDD, and the
+       replica then has 0.049 V at ff_hot with high res.
+     - serious
+     - The drawn value was already 11.19 kOhm (l 22.6 um), which gives 0.720 VDD; the comment was wrong and is mended.
+     - replica_headroom at every corner.
+     - 0.063 V at ff_hot, 0.136 V at the crossing of ff transistors with high res and cap (Crossings below).
+   * - B2
+     - The change gave the replica's triode as the reason for M3's drain sitting below M1's at ff_hot. The replica is not near triode at
+       0.72 VDD, and the 46 mV offset comes from the replica's lower drain voltage through DIBL.
+     - minor
+     - The reason is corrected in the design notes. The ratio stays within 10 % at every corner (10.52 at ff_hot).
+     - mirror_ratio at every corner.
+     - ``signoff run signoff/hulrx.toml``, extracted: 9.74 to 10.52.
+   * - B3
+     - S_cut of 40/0.15 is about 19 ohm at tt, not 16, and adds 3 to 6 % to the ratio; at ff_hot the ratio has little room, and over 20
+       samples there it can pass 11.
+     - minor
+     - No change: widening S_cut would lower the ratio at every corner and move ss_cold (9.74) further from 10. The comment gives 19 ohm.
+       The ratio at ff_hot over 20 samples was run for the record.
+     - mirror_ratio; mirror_ratio_mismatch at tt.
+     - ``signoff sim signoff/hulrx.toml sparam --corner ff_hot --samples 20``, extracted: 10.08 to 10.88.
+   * - B4
+     - With 400 uA, IREF charges the gate node at about 89 mV/ns until CASG is up, so a reference that is on before bias_en overshoots the
+       gate by up to 0.6 V at ss_cold, with M1 briefly near 6 mA.
+     - minor
+     - No change: the gate settles long before the release at the least count of 4 (error at most 0.4 mV in the review's runs), and no row
+       is affected. Asserting fast_charge one cycle after bias_en would remove it at a cost of 31 ns, which the sequencer does not spend.
+     - wakeup at every corner, with IREF full 100 ns after EN.
+     - gain error at most 0.024 dB from READY on (S1).
+   * - B5
+     - With EN low and IREF left on, the reference's only path is Rf and S_gc, so the IREF node rises to the reference's compliance (or above
+       VDD with an ideal source, through the S_fc pfet's junction).
+     - minor
+     - The IREF port rule (off while EN is low) stands, and the datasheet states what happens when it is broken.
+     - powerdown with IREF off.
+     - 0.00033 uA at ff_hot.
+   * - B6
+     - The active power was quoted as 7.95 mW; the budget's sum is 8.04 mW.
+     - minor
+     - The figure is taken from the run.
+     - power at tt.
+     - ``signoff run signoff/hulrx.toml``, extracted: 7.91 mW.
+   * - B7
+     - With an ideal 400 uA source, .op can land on a non-physical solution with the IREF node at hundreds of volts (seen in the review's own
+       decks at ff_hot).
+     - minor
+     - Every sparam run prints the mirror ratio, which such a solution takes far outside 9 to 11, so the row fails rather than passes.
+     - mirror_ratio at every corner and over the samples.
+     - no run of the project's benches landed on such a solution.
+   * - B8
+     - A 0.48 kOhm S_div as a 0.15 um pfet leaks 0.3 uA at ff_hot.
+     - minor
+     - S_div was already 20/0.5 um for that reason (design notes, Bias).
+     - powerdown at ff_hot.
+     - 0.00033 uA.
+
+Crossings
+---------
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with lna_core extracted:
+``make crossings`` (``signoff sim design/crossings.toml sparam noise switch wakeup powerdown`` with stability and tone_gain added, at
+the four corners of design/crossings.toml). Every row is met at every crossing, so no block needed a mend and no row was added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (dB)
+     - S11 (dB)
+     - NF (dB)
+     - M1 Vds - Vdsat (V)
+     - Replica Vds - Vdsat (V)
+     - Mirror ratio
+     - mu
+     - S_fc (ohm)
+     - READY (us)
+     - Gain error (dB)
+     - Release step (mV)
+     - Power-down (uA)
+   * - ff, 1.62 V, 85 C, res and cap low
+     - 19.11
+     - -11.1
+     - 3.06
+     - 0.235
+     - 0.319
+     - 10.25
+     - 1.018
+     - 351
+     - 0.368
+     - 0.044
+     - 1.82
+     - 0.00033
+   * - ss, 1.98 V, -40 C, res and cap high
+     - 19.82
+     - -17.8
+     - 2.16
+     - 0.395
+     - 0.309
+     - 9.69
+     - 1.017
+     - 229
+     - 0.368
+     - 0.005
+     - 0.13
+     - 0.00010
+   * - ss, 1.62 V, 85 C, res and cap low
+     - 19.79
+     - -12.4
+     - 3.00
+     - 0.135
+     - 0.439
+     - 10.05
+     - 1.018
+     - 600
+     - 0.368
+     - 0.020
+     - 1.02
+     - 0.00017
+   * - ff, 1.98 V, -40 C, res and cap high
+     - 20.14
+     - -17.6
+     - 1.91
+     - 0.543
+     - 0.136
+     - 10.02
+     - 1.018
+     - 125
+     - 0.368
+     - 0.001
+     - 0.03
+     - 0.00010
+
+The tone gain of the tone_gain bench lies within 0.031 dB of .ac at every crossing. The least margins are M1's headroom with slow
+transistors at 1.62 V and 85 C (0.135 V against 0.1 V) and the release step at ff and 1.62 V (1.82 mV against 3 mV).
+
+Stability
+---------
+
+``signoff run signoff/hulrx.toml`` runs the stability bench at every corner: the macro from the source plane (ahead of Lg) to RFOUT,
+with the mixer quad in place, port 2 at 50 ohm returned to VDD, and two .ac runs from 0.1 to 10 GHz in 5 MHz steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least mu, extracted
+     - Least mu, schematic
+     - At
+   * - tt
+     - 1.019
+     - 1.021
+     - 10 GHz
+   * - ss_cold
+     - 1.017
+     - 1.019
+     - 10 GHz
+   * - ss_hot
+     - 1.026
+     - 1.028
+     - 10 GHz
+   * - ff_cold
+     - 1.012
+     - 1.014
+     - 10 GHz
+   * - ff_hot
+     - 1.018
+     - 1.021
+     - 10 GHz
+
+The schematic column is ``signoff sim signoff/hulrx.toml stability --schematic``. The least mu lies at the top of the sweep at every
+corner, where both ports are nearly lossless and mu is close to 1/\|S22\|. Hand runs on the schematic before the core was drawn gave mu
+of 1.67 at 2.45 GHz at tt, and showed that the 0.5 ohm in series with Ctune lifts the least mu at 10 GHz from 1.001 to 1.02, so the
+damping widens a thin margin rather than setting it.

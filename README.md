@@ -20,30 +20,41 @@ bypasses during wake-up. A SystemVerilog sequencer on an always-on supply runs t
 
 ## Results
 
-All figures are from `signoff run signoff/hulrx.toml` on the schematic (no layout has been drawn yet), worst over the corners tt,
-ss_cold, ss_hot, ff_cold and ff_hot unless a corner is named. Gain is |V(RFOUT)| over the source's available voltage, into the mixer quad.
+The extracted figures are from `signoff run signoff/hulrx.toml`, where lna_core is drawn (layout/lna_core.py), extracted with its wiring
+capacitance and simulated inside the macro, and the other blocks are on their schematics. The schematic figures beside them are from
+`signoff sim signoff/hulrx.toml BENCH --schematic`, with every block on its schematic. Each figure is the worst over the corners tt,
+ss_cold, ss_hot, ff_cold and ff_hot, at the corner named. Gain is |V(RFOUT)| over the source's available voltage, into the mixer quad.
+Cex, Lg and Ls are set on the extracted core, so the schematic figures are those of a match that is not centred.
 
-| Figure | Result | Limit |
-|---|---|---|
-| Voltage gain at 2.45 GHz | 18.0 dB (ss_hot), 21.3 dB at tt | at least 11 dB |
-| Gain over 20 mismatch samples, tt | 20.9 to 21.6 dB | at least 11 dB |
-| Noise figure, 2.40 to 2.48 GHz | 3.88 dB (ss_hot), 2.73 dB at tt | at most 4.5 dB |
-| S11, 2.40 to 2.48 GHz | -12.5 dB (ff_hot) | at most -8 dB (stretch -10 dB) |
-| Wake-up, EN to READY | 0.368 us | at most 1 us |
-| Gain error from READY on, 20 ns windows | 0.019 dB (ss_hot) | at most 1 dB |
-| Settled gain of the whole macro on a -40 dBm tone | 17.6 dB (ss_hot), 21.3 dB at tt | at least 11 dB |
-| Active power, tt | 7.42 mW | at most 10 mW |
-| Power-down current of VDD, ff_hot | 0.0038 uA | at most 1 uA |
+| Figure | Extracted | Schematic | Limit |
+|---|---|---|---|
+| Voltage gain at 2.45 GHz | 18.4 dB (ss_hot), 21.7 dB at tt | 19.0 dB (ss_hot), 22.1 dB at tt | at least 11 dB |
+| Gain over 20 mismatch samples, tt | 21.6 to 21.9 dB | 21.9 to 22.2 dB | at least 11 dB |
+| Noise figure, 2.40 to 2.48 GHz | 3.58 dB (ss_hot), 2.55 dB at tt | 3.13 dB (ss_hot), 2.23 dB at tt | at most 4.5 dB |
+| Noise figure over 20 mismatch samples, ss_hot | at most 3.63 dB | at most 3.21 dB | at most 4.5 dB |
+| S11, 2.40 to 2.48 GHz | -11.7 dB (ff_hot) | -10.5 dB (ff_cold) | at most -8 dB (stretch -10 dB) |
+| Wake-up, EN to READY | 0.368 us | 0.368 us | at most 1 us |
+| Gain error from READY on, 20 ns windows | 0.024 dB (ff_hot) | 0.017 dB (ff_hot) | at most 1 dB |
+| Settled gain of the whole macro on a -40 dBm tone | 18.4 dB (ss_hot), 21.7 dB at tt | 19.0 dB (ss_hot), 22.1 dB at tt | at least 11 dB |
+| Active power, tt | 7.91 mW | 7.91 mW | at most 10 mW |
+| Power-down current of VDD, ff_hot | 0.00033 uA | 0.0038 uA | at most 1 uA |
+| Least Edwards-Sinsky mu, 0.1 to 10 GHz | 1.012 (ff_cold, at 10 GHz) | 1.014 (ff_cold, at 10 GHz) | at least 1 |
 
-Stability, the model, the sequencer's own bench, its OpenROAD flow, IIP3 and the drawn core are not built yet. signoff/pending lists
-them, and the run ends SIGNOFF OPEN.
+The drawn core passes its own sign-off, `signoff run signoff/lna_core.toml` (SIGNOFF PASS): no DRC error in the kit's KLayout deck or
+in Magic's full rules, an LVS match, and a noise figure of at most 4.5 dB with the rest of the macro around it. The model, the
+sequencer's own bench, its OpenROAD flow, IIP3 and the datasheet are not built yet. signoff/pending lists them, and the run of
+signoff/hulrx.toml ends SIGNOFF OPEN.
+
+![lna_core as drawn](doc/lna_core_layout.png)
 
 ## Operation
 
-The reference current (100 uA into IREF) must be off while EN is low and at its full value at most 100 ns after EN rises. With EN low the
+The reference current (400 uA into IREF) must be off while EN is low and at its full value at most 100 ns after EN rises. With EN low the
 gate and cascode nodes are clamped to VSS, the mirror is cut and the divider is open. When EN is high and RST_N released, the sequencer
 synchronises EN, asserts bias_en and fast_charge, holds fast_charge for CHARGE cycles of the 32 MHz clock (counts below 4 are taken as 4)
 and asserts READY one cycle after the release. EN low clears everything at once, without the clock. The benches use CHARGE = 8.
+A reference left on while EN is low flows through Rf and the gate clamp and drives the IREF pin to the reference's compliance, so the
+power-down figure holds only with IREF off.
 
 ## Building and testing
 
@@ -52,23 +63,29 @@ The project needs these tools, which `.ci/run` checks for:
 - `signoff`, the sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a run whose
   last line is SIGNOFF PASS is signed off.
 - ngspice with XSPICE and the ivlng d_cosim shim, Icarus Verilog, Yosys and Verilator.
+- KLayout's Python module (`$PYTHON_EXE`, else `python3`) for the layout script, and Magic and Netgen, which signoff runs for
+  extraction and LVS.
 - The SKY130 PDK (sky130A) under `PDK_ROOT`.
 - Python 3.11 with numpy and pytest.
 
 | Command | Does |
 |---|---|
-| `make` | builds the sequencer model and runs `signoff run` on every configuration in signoff/ |
+| `make` | builds the sequencer model and the layout of lna_core, and runs `signoff run` on every configuration in signoff/ |
+| `make layout` | writes build/layout/lna_core.gds |
 | `make test` | runs the pytest cases of the measurement package |
+| `make plot` | redraws doc/lna_core_layout.png from the layout |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (design/crossings.toml), outside CI |
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | circuits/ | one subcircuit a file (lna_core, fast_charge_switch, cascode_bias, tank, coil) and the assemblies hulrx_analog and hulrx |
-| benches/ | ngspice decks (sparam, noise, wakeup, powerdown, switch) and their fixtures (source, mixer quad) |
+| benches/ | ngspice decks (sparam, noise, stability, tone_gain, wakeup, powerdown, switch) and their fixtures (source, mixer quad, awake control levels) |
+| layout/ | lna_core.py, the klayout.db script of the core, and the script of its plot |
 | rtl/ | the sequencer |
-| hulrx/ | measurements: ngspice output reader, gain, S11, noise figure, windowed tone gain |
-| design/ | size_lna.py, the sizing script |
-| signoff/ | the configuration, its locked limits and the pending list |
+| hulrx/ | measurements: ngspice output reader, gain, S11, noise figure, S-parameters and mu, windowed tone gain |
+| design/ | size_lna.py, the sizing script, and the crossing corners |
+| signoff/ | the configurations of the macro and of the drawn core, the macro's locked limits and the pending list |
 | doc/ | design review and design notes |
-| tests/ | pytest cases, with inputs in tests/cases/ |
+| tests/ | pytest cases, with inputs in tests/cases/ and planted faults in tests/faults/ |
