@@ -222,6 +222,17 @@ def extrapolated_tail_db(gains, floor=constants.DRIFT_FLOOR_DB):
     return float(abs(late))
 
 
+def settled_without_tail(gains, tolerance, what):
+    """Settled gain of the last two windows, failing if the extrapolated tail still moves it by more than tolerance."""
+    settled = settled_gain(gains, tolerance)
+    tail = extrapolated_tail_db(gains)
+    if tail > tolerance:
+        raise MeasurementError(
+            f"not settled: {what} would move another {tail:.3g} dB after the run, above {tolerance:g} dB"
+        )
+    return settled
+
+
 @dataclass
 class Wakeup:
     ready_us: float
@@ -244,12 +255,7 @@ def wakeup(time, rfout, en, ready, vdd, tolerance=constants.SETTLED_TOLERANCE_DB
     ready_time = rising_crossing(time, ready, level, after=enable_time)
 
     ends, gains = tone_window_gains(time, rfout, ready_time)
-    settled = settled_gain(gains, tolerance)
-    tail = extrapolated_tail_db(gains)
-    if tail > tolerance:
-        raise MeasurementError(
-            f"not settled: the gain would move another {tail:.3g} dB after the run, above {tolerance:g} dB"
-        )
+    settled = settled_without_tail(gains, tolerance, "the gain")
 
     return Wakeup(
         ready_us=(ready_time - enable_time) * 1e6,
@@ -289,12 +295,7 @@ def tone_gain_difference(time, tone, frequency, ac_out, first_end=constants.TONE
         )
 
     _, gains = tone_window_gains(time, tone, first_end)
-    settled = settled_gain(gains, tolerance)
-    tail = extrapolated_tail_db(gains)
-    if tail > tolerance:
-        raise MeasurementError(
-            f"not settled: the tone gain would move another {tail:.3g} dB after the run, above {tolerance:g} dB"
-        )
+    settled = settled_without_tail(gains, tolerance, "the tone gain")
 
     ac_gain = value_at(frequency, gain_db(ac_out, constants.AC_EMF), constants.TONE_FREQUENCY)
     return ToneGain(

@@ -77,3 +77,22 @@ def tone_trace(gain_db, enable=0.1e-6, ready=0.5e-6, end=1.2e-6, step=8e-12, vdd
     amplitude = constants.TONE_EMF / 2.0 * 10.0 ** (np.asarray(gain_db(time)) / 20.0)
     rfout = vdd + amplitude * np.sin(2.0 * np.pi * constants.TONE_FREQUENCY * time + 0.4)
     return {"time": time, "v(rfout)": rfout, "v(en)": ramp(enable), "v(ready)": ramp(ready)}
+
+
+def post_figures(result):
+    """Figures of a post run that must succeed, with nothing on stderr."""
+    assert result.returncode == 0, result.stderr
+    assert result.stderr == ""
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        assert equals, f"not a figure line: {line!r}"
+        figures[name] = float(value)
+    return figures
+
+
+def post_failed(result, message):
+    """A post run that must fail with message, printing no figure."""
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr

@@ -3,27 +3,10 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import CASES, run_post, tone_trace, write_wrdata
+from conftest import CASES, post_failed, post_figures, run_post, tone_trace, write_wrdata
 from hulrx import constants
 
 FREQUENCY = np.arange(2.30e9, 2.6001e9, 20e6)
-
-
-def _figures(result):
-    assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"not a figure line: {line!r}"
-        figures[name] = float(value)
-    return figures
-
-
-def _failed(result, message):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert message in result.stderr
 
 
 def _sparam_vectors():
@@ -40,7 +23,7 @@ def _sparam_vectors():
 
 def test_sparam_figures(tmp_path):
     write_wrdata(tmp_path / "sparam.dat", "frequency", FREQUENCY, _sparam_vectors())
-    figures = _figures(run_post("sparam", tmp_path))
+    figures = post_figures(run_post("sparam", tmp_path))
 
     assert list(figures) == ["gain_db", "s11_max_db"]
     assert figures["gain_db"] == pytest.approx(20.0, abs=1e-4)
@@ -51,13 +34,13 @@ def test_sparam_with_exchanged_vectors_fails(tmp_path):
     vectors = _sparam_vectors()
     exchanged = {"v(plane)": vectors["v(rfout)"], "v(rfout)": vectors["v(plane)"]}
     write_wrdata(tmp_path / "sparam.dat", "frequency", FREQUENCY, exchanged)
-    _failed(run_post("sparam", tmp_path), "ports exchanged")
+    post_failed(run_post("sparam", tmp_path), "ports exchanged")
 
 
 def test_sparam_with_magnitudes_only_fails(tmp_path):
     vectors = {name: np.abs(values) for name, values in _sparam_vectors().items()}
     write_wrdata(tmp_path / "sparam.dat", "frequency", FREQUENCY, vectors)
-    _failed(run_post("sparam", tmp_path), "is real")
+    post_failed(run_post("sparam", tmp_path), "is real")
 
 
 def test_noise_figures(tmp_path):
@@ -67,14 +50,14 @@ def test_noise_figures(tmp_path):
     source = 4.0 * constants.BOLTZMANN * constants.T0 * constants.Z0
     inoise = np.sqrt(source * 10.0 ** (nf_db / 10.0))
     write_wrdata(tmp_path / "noise.dat", "frequency", FREQUENCY, {"inoise_spectrum": inoise})
-    figures = _figures(run_post("noise", tmp_path))
+    figures = post_figures(run_post("noise", tmp_path))
 
     assert figures == {"nf_max_db": pytest.approx(2.8, abs=1e-5)}
 
 
 def test_noise_of_the_simulated_attenuator(ngspice):
     folder = ngspice("attenuator.sp")
-    figures = _figures(run_post("noise", folder))
+    figures = post_figures(run_post("noise", folder))
 
     assert figures["nf_max_db"] == pytest.approx(3.0, abs=0.02)
 
@@ -94,7 +77,7 @@ def _wakeup_file(folder, **exchange):
 
 def test_wakeup_figures(tmp_path):
     _wakeup_file(tmp_path)
-    figures = _figures(run_post("wakeup", tmp_path, SIGNOFF_VDD="1.8"))
+    figures = post_figures(run_post("wakeup", tmp_path, SIGNOFF_VDD="1.8"))
 
     assert list(figures) == ["ready_us", "gain_error_db", "gain_db"]
     assert figures["ready_us"] == pytest.approx(0.4, abs=1e-6)
@@ -104,23 +87,23 @@ def test_wakeup_figures(tmp_path):
 
 def test_wakeup_with_exchanged_edges_fails(tmp_path):
     _wakeup_file(tmp_path, **{"v(en)": "v(ready)"})
-    _failed(run_post("wakeup", tmp_path, SIGNOFF_VDD="1.8"), "already high")
+    post_failed(run_post("wakeup", tmp_path, SIGNOFF_VDD="1.8"), "already high")
 
 
 def test_wakeup_without_supply_fails(tmp_path):
     _wakeup_file(tmp_path)
-    _failed(run_post("wakeup", tmp_path), "SIGNOFF_VDD is not set")
-    _failed(run_post("wakeup", tmp_path, SIGNOFF_VDD="1v8"), "not a number")
+    post_failed(run_post("wakeup", tmp_path), "SIGNOFF_VDD is not set")
+    post_failed(run_post("wakeup", tmp_path, SIGNOFF_VDD="1v8"), "not a number")
 
 
 @pytest.mark.parametrize("bench", ["sparam", "noise", "wakeup", "tone_gain"])
 def test_missing_folder_variable_fails(bench):
-    _failed(run_post(bench, None, SIGNOFF_VDD="1.8"), "SIGNOFF_DIR is not set")
+    post_failed(run_post(bench, None, SIGNOFF_VDD="1.8"), "SIGNOFF_DIR is not set")
 
 
 @pytest.mark.parametrize("bench", ["sparam", "noise", "wakeup", "tone_gain"])
 def test_missing_file_fails(bench, tmp_path):
-    _failed(run_post(bench, tmp_path, SIGNOFF_VDD="1.8"), "missing")
+    post_failed(run_post(bench, tmp_path, SIGNOFF_VDD="1.8"), "missing")
 
 
 @pytest.mark.parametrize("case", ["wrdata_truncated_row.dat", "wrdata_nan.dat", "wrdata_empty.dat"])
@@ -135,11 +118,11 @@ def test_garbled_file_fails(case, tmp_path):
 def test_wrong_plot_fails(tmp_path):
     # .ac vectors written where the noise plot was expected
     write_wrdata(tmp_path / "noise.dat", "frequency", FREQUENCY, {"onoise_spectrum": np.full(FREQUENCY.shape, 1e-9)})
-    _failed(run_post("noise", tmp_path), "inoise_spectrum")
+    post_failed(run_post("noise", tmp_path), "inoise_spectrum")
 
 
 def test_perfect_match_is_not_printed_as_a_figure(tmp_path):
     vectors = _sparam_vectors()
     vectors["v(plane)"] = np.full(FREQUENCY.shape, 0.5 + 0j)
     write_wrdata(tmp_path / "sparam.dat", "frequency", FREQUENCY, vectors)
-    _failed(run_post("sparam", tmp_path), "not a finite number")
+    post_failed(run_post("sparam", tmp_path), "not a finite number")

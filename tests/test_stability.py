@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import CASES, run_post, write_wrdata
+from conftest import CASES, post_failed, post_figures, run_post, write_wrdata
 from hulrx import constants, measure, read_wrdata
 from hulrx.errors import MeasurementError
 
@@ -16,23 +16,6 @@ FREQUENCY = np.linspace(0.1e9, 10e9, 100)
 # With the ports taken the other way round the same formula gives 4.
 CASE_S = np.array([[0.2, 4.0 / 45.0], [-0.8, 19.0 / 45.0]], dtype=complex)
 CASE_MU = 27.0 / 13.0
-
-
-def _figures(result):
-    assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"not a figure line: {line!r}"
-        figures[name] = float(value)
-    return figures
-
-
-def _failed(result, message):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert message in result.stderr
 
 
 def _port_runs(s, emf=constants.AC_EMF):
@@ -72,14 +55,14 @@ def test_simulated_two_port(ngspice):
     s = measure.two_port(port1["v(plane)"], port1["v(rfout)"], port2["v(plane)"], port2["v(rfout)"])
 
     np.testing.assert_allclose(s, np.broadcast_to(CASE_S, s.shape), atol=1e-9)
-    figures = _figures(run_post("stability", folder))
+    figures = post_figures(run_post("stability", folder))
     assert figures["mu_min"] == pytest.approx(CASE_MU, rel=1e-5)
     assert 0.1 <= figures["mu_min_ghz"] <= 10.0
 
 
 def test_stability_figures(tmp_path):
     _write(tmp_path, *_port_runs(_peaked()))
-    figures = _figures(run_post("stability", tmp_path))
+    figures = post_figures(run_post("stability", tmp_path))
 
     assert list(figures) == ["mu_min", "mu_min_ghz"]
     assert figures["mu_min"] == pytest.approx(1.0 / 0.7, rel=1e-5)
@@ -88,7 +71,7 @@ def test_stability_figures(tmp_path):
 
 def test_potentially_unstable_two_port_is_printed(tmp_path):
     _write(tmp_path, *_port_runs(_peaked(reverse=0.5)))
-    figures = _figures(run_post("stability", tmp_path))
+    figures = post_figures(run_post("stability", tmp_path))
 
     assert figures["mu_min"] == pytest.approx(1.0 / 2.3, rel=1e-5)
     assert figures["mu_min_ghz"] == pytest.approx(3.0, abs=1e-6)
@@ -98,19 +81,19 @@ def test_exchanged_ports_fail(tmp_path):
     # the amplifier measured from rfout back to the plane
     s = _peaked()[:, ::-1, ::-1]
     _write(tmp_path, *_port_runs(s))
-    _failed(run_post("stability", tmp_path), "ports exchanged")
+    post_failed(run_post("stability", tmp_path), "ports exchanged")
 
 
 def test_exchanged_runs_fail(tmp_path):
     port1, port2 = _port_runs(_peaked())
     _write(tmp_path, port2, port1)
-    _failed(run_post("stability", tmp_path), "runs are exchanged")
+    post_failed(run_post("stability", tmp_path), "runs are exchanged")
 
 
 def test_port2_never_driven_fails(tmp_path):
     port1, _ = _port_runs(_peaked())
     _write(tmp_path, port1, port1)
-    _failed(run_post("stability", tmp_path), "never driven")
+    post_failed(run_post("stability", tmp_path), "never driven")
 
 
 def test_check_driven_known_values():
@@ -126,33 +109,33 @@ def test_check_driven_known_values():
 def test_missing_run_fails(tmp_path):
     port1, _ = _port_runs(_peaked())
     write_wrdata(tmp_path / constants.STABILITY_PORT1_FILE, "frequency", FREQUENCY, port1)
-    _failed(run_post("stability", tmp_path), "missing")
+    post_failed(run_post("stability", tmp_path), "missing")
 
 
 def test_missing_folder_variable_fails():
-    _failed(run_post("stability", None), "SIGNOFF_DIR is not set")
+    post_failed(run_post("stability", None), "SIGNOFF_DIR is not set")
 
 
 @pytest.mark.parametrize("name", [constants.STABILITY_PORT1_FILE, constants.STABILITY_PORT2_FILE])
 def test_garbled_run_fails(name, tmp_path):
     _write(tmp_path, *_port_runs(_peaked()))
     shutil.copy(CASES / "wrdata_truncated_row.dat", tmp_path / name)
-    _failed(run_post("stability", tmp_path), name)
+    post_failed(run_post("stability", tmp_path), name)
 
 
 def test_magnitudes_only_fail(tmp_path):
     port1, port2 = _port_runs(_peaked())
     _write(tmp_path, {name: np.abs(values) for name, values in port1.items()}, port2)
-    _failed(run_post("stability", tmp_path), "is real")
+    post_failed(run_post("stability", tmp_path), "is real")
 
 
 def test_runs_on_different_sweeps_fail(tmp_path):
     _write(tmp_path, *_port_runs(_peaked()), frequency2=FREQUENCY * 1.001)
-    _failed(run_post("stability", tmp_path), "not on one frequency sweep")
+    post_failed(run_post("stability", tmp_path), "not on one frequency sweep")
 
 
 def test_sweep_short_of_10_ghz_fails(tmp_path):
     short = FREQUENCY[FREQUENCY <= 6e9]
     port1, port2 = _port_runs(_peaked()[: len(short)])
     _write(tmp_path, port1, port2, frequency=short)
-    _failed(run_post("stability", tmp_path), "does not span")
+    post_failed(run_post("stability", tmp_path), "does not span")

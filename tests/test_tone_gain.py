@@ -4,30 +4,13 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import CASES, run_post, tone_trace, write_wrdata
+from conftest import CASES, post_failed, post_figures, run_post, tone_trace, write_wrdata
 from hulrx import constants, measure, read_wrdata
 from hulrx.errors import MeasurementError
 
 FREQUENCY = np.arange(2.40e9, 2.4801e9, 5e6)
 TONE_GAIN = 19.5
 AC_GAIN = 19.8
-
-
-def _figures(result):
-    assert result.returncode == 0, result.stderr
-    assert result.stderr == ""
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, equals, value = line.partition(" = ")
-        assert equals, f"not a figure line: {line!r}"
-        figures[name] = float(value)
-    return figures
-
-
-def _failed(result, message):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert message in result.stderr
 
 
 def _starting_tone(time):
@@ -53,7 +36,7 @@ def _files(folder, tone=None, ac=None):
 
 def test_tone_gain_figures(tmp_path):
     _files(tmp_path)
-    figures = _figures(run_post("tone_gain", tmp_path))
+    figures = post_figures(run_post("tone_gain", tmp_path))
 
     assert list(figures) == ["tone_gain_db", "ac_gain_db", "gain_difference_db"]
     assert figures["tone_gain_db"] == pytest.approx(TONE_GAIN, abs=0.002)
@@ -89,18 +72,18 @@ def test_unsettled_tone_fails(tmp_path):
         return TONE_GAIN - 2.0 * np.exp(-time / 100e-9)
 
     _files(tmp_path, tone=_tone(gain=creeping))
-    _failed(run_post("tone_gain", tmp_path), "not settled")
+    post_failed(run_post("tone_gain", tmp_path), "not settled")
 
 
 def test_tone_gain_without_ac_file_fails(tmp_path):
     _files(tmp_path)
     (tmp_path / "tone_gain_ac.dat").unlink()
-    _failed(run_post("tone_gain", tmp_path), "missing")
+    post_failed(run_post("tone_gain", tmp_path), "missing")
 
 
 def test_ac_magnitudes_only_fail(tmp_path):
     _files(tmp_path, ac=np.abs(_ac()))
-    _failed(run_post("tone_gain", tmp_path), "is real")
+    post_failed(run_post("tone_gain", tmp_path), "is real")
 
 
 def test_exchanged_files_fail(tmp_path):
@@ -111,14 +94,14 @@ def test_exchanged_files_fail(tmp_path):
     tone.rename(swap)
     ac.rename(tone)
     swap.rename(ac)
-    _failed(run_post("tone_gain", tmp_path), "not 'time'")
+    post_failed(run_post("tone_gain", tmp_path), "not 'time'")
 
 
 def test_ac_sweep_that_misses_the_tone_fails(tmp_path):
     _files(tmp_path)
     below = FREQUENCY < 2.44e9
     write_wrdata(tmp_path / "tone_gain_ac.dat", "frequency", FREQUENCY[below], {"v(rfout)": _ac()[below]})
-    _failed(run_post("tone_gain", tmp_path), "outside the sweep")
+    post_failed(run_post("tone_gain", tmp_path), "outside the sweep")
 
 
 def test_garbled_tone_file_fails(tmp_path):
