@@ -7,8 +7,9 @@ xcb1 rfg in sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcb2 rfg in sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * gate-source capacitor, 0.35 pf, with the 28 ff that the drawn gate straps
-* add between rfg and src; set on the extracted core, where it lowers the noise
-* figure at ss_hot by 0.8 db against the 0.49 pf of the equations
+* add between rfg and src; set on the extracted core, where with lg and ls
+* retuned it lowers the noise figure at ss_hot by 0.8 db against the 0.49 pf
+* of the equations
 xcex rfg src sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 
 * m1, 40 fingers of 5 um

@@ -93,7 +93,13 @@ typed in ``.control`` ignores ``.option minbreak`` (its time points were identic
 line started by ``run``. wakeup and tone_gain both carry the setting.
 **Stability bench port.** Port 2 is 50 ohm returned to VDD, so the bench draws no bias through the tank coil while RFOUT sits at VDD. Two
 runs written to each other's files were not always caught by the forward check alone, which compares the two ports' transmissions,
-so the bench also requires |1 + S11| above |S12| at 2.45 GHz, which fails when port 2 was never driven.
+so the bench also requires \|1 + S11\| above \|S12\| at 2.45 GHz, which fails when port 2 was never driven.
+
+**Headroom read by device name.** sparam read Vds - Vdsat from one M1 finger by its device name, which extraction renumbers. Fix: a
+bench-side finger of M1 and one of the replica, held by voltage-controlled sources at the terminal voltages of the core's own devices
+(the nets rfg, m1_drain and m3_drain, labelled in the layout), read the same figure as the device itself on the schematic (0.14014 V at
+ss_hot both ways) and survive extraction. In the mismatch samples each probe finger takes a draw of its own, so the headroom over the
+samples also holds the probe's spread (sigma about 6 mV).
 
 Layout
 ------
