@@ -53,7 +53,7 @@ Where a run has been done for the record, its result is in the last column with 
      - serious
      - Stability moves to the second issue and IIP3 to the third. No planted fault is aimed at wakeup.
      - ``.ci/run`` prints the time of each step.
-     - ``.ci/run`` on a clean clone, 8 cores: install 5 s, build under 1 s, tests 6 s, ``signoff run signoff/hulrx.toml`` 102 s, 113 s in all. One wakeup run takes about 1.5 min a corner on one core.
+     - ``.ci/run`` on a clean clone with an empty HOME, 8 cores: install 5 s, build (sequencer and layout) under 1 s, tests 13 s, ``signoff run signoff/hulrx.toml`` 652 s, ``signoff run signoff/lna_core.toml`` 8 s, 678 s in all. One wakeup run takes 6.2 to 7.6 min a corner on one core at the 5 ps step of T1.
    * - R6
      - Lg sized without Cb resonates near 2.64 GHz.
      - minor
