@@ -41,7 +41,7 @@ Cex, Lg and Ls are set on the extracted core, so the schematic figures are those
 | Least Edwards-Sinsky mu, 0.1 to 10 GHz | 1.012 (ff_cold, at 10 GHz) | 1.014 (ff_cold, at 10 GHz) | at least 1 |
 
 The drawn core passes its own sign-off, `signoff run signoff/lna_core.toml` (SIGNOFF PASS): no DRC error in the kit's KLayout deck or
-in Magic's full rules, an LVS match of 94 devices and 11 ports, 440 fF of extracted wiring, and a noise figure of 3.58 dB at ss_hot
+in Magic's full rules, an LVS match of 103 devices and 11 ports, 440 fF of extracted wiring, and a noise figure of 3.58 dB at ss_hot
 (2.55 dB at tt) with the rest of the macro around it, against 4.5 dB. The model, the
 sequencer's own bench, its OpenROAD flow, IIP3 and the datasheet are not built yet. signoff/pending lists them, and the run of
 signoff/hulrx.toml ends SIGNOFF OPEN.
