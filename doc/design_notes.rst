@@ -40,13 +40,15 @@ within 1.6 mV on the gate node.
 and S11 by 2 dB. Cause: one 5/0.15 finger has the area of one mirror unit, and the mismatch of its threshold goes straight into the
 current of M1. Fix: M3 is four fingers with IREF at 400 uA (ratio 10), and the replica eight fingers. Over the same samples the ratio
 spans 9.27 to 10.47 (sigma 3.4 %), the gain 21.09 to 21.44 dB and S11 -15.1 to -14.0 dB (``signoff sim signoff/hulrx.toml sparam
---corner tt --samples 20``, schematic). The reference costs 0.54 mW more, and power at tt is 7.91 mW.
+--corner tt --samples 20``, schematic). The reference costs 0.54 mW more, and power at tt is 7.91 mW (``signoff run signoff/hulrx.toml``, extracted).
 
 **Replica at the edge of triode at ff_hot.** With CASG at 0.75 VDD the replica's Vds - Vdsat was 0.008 V at ff_hot, and M3's drain sat
 54 mV below M1's. Cause: CASG follows VDD while Vgs falls at the fast corner, so M1's drain rises above what the replica can pass
 under M3's gate. No tap of a divider from VDD serves both ends, because M1 needs its headroom at 1.62 V and the slow corner. Fix: CASG
 at 0.72 VDD (R1 11.19 kOhm), which balances the two margins: the replica has 0.063 V at ff_hot and M1 0.140 V at ss_hot. M3's drain
-still sits 46 mV below M1's at ff_hot through the replica's lower drain voltage (DIBL), which puts the ratio at 10.52 there.
+still sits 46 mV below M1's at ff_hot through the replica's lower drain voltage (DIBL), which puts the ratio at 10.52 there. The
+figures before the fix come from ``signoff sim signoff/hulrx.toml sparam`` at each corner on the schematic, those after it from
+``signoff run signoff/hulrx.toml`` on the extracted core, which reads the same to 1 mV.
 
 Sequencer and macro
 -------------------
@@ -98,13 +100,15 @@ so the bench also requires \|1 + S11\| above \|S12\| at 2.45 GHz, which fails wh
 **Headroom read by device name.** sparam read Vds - Vdsat from one M1 finger by its device name, which extraction renumbers. Fix: a
 bench-side finger of M1 and one of the replica, held by voltage-controlled sources at the terminal voltages of the core's own devices
 (the nets rfg, m1_drain and m3_drain, labelled in the layout), read the same figure as the device itself on the schematic (0.14014 V at
-ss_hot both ways) and survive extraction. In the mismatch samples each probe finger takes a draw of its own, so the headroom over the
+ss_hot both ways, ``signoff sim signoff/hulrx.toml sparam --corner ss_hot``) and survive extraction. In the mismatch samples each probe finger takes a draw of its own, so the headroom over the
 samples also holds the probe's spread (sigma about 6 mV).
 
 Layout
 ------
 
-**Wire loads counted twice.** The first extraction of lna_core raised the noise figure at ss_hot from 3.88 to 4.42 dB. Cause: the
+**Wire loads counted twice.** The first extraction of lna_core raised the noise figure at ss_hot from 3.88 to 4.42 dB (``signoff run
+signoff/lna_core.toml``, extracted, against the schematic run of the first cut; the loads below come from hand runs of its deck with
+groups of extracted capacitors removed). Cause: the
 assembly still carried its estimated loads for the Cb and Cex bottom plates, which the extraction now holds (36 fF from in to VSS),
 and the drawn gate straps add 28 fF from rfg to src and 20 fF from rfg to VSS. Fix: hulrx_analog keeps only the loads outside the
 core (pad strap, Ls strap, the line to the mixer, the divider and the reference line).
@@ -115,7 +119,8 @@ Lg 5.8 nH and Ls 1.12 nH, found on the extracted core at every corner. The noise
 ff_hot, its worst corner (``signoff run signoff/hulrx.toml``, extracted core).
 
 **Gate resistance as drawn.** Each finger of M1 runs 0.26 um past the diffusion to a poly bar with one licon at each end, and the met1
-bars that feed the bars add about 0.5 ohm. Rg is 6.7 ohm, against 5.16 ohm before the core was drawn, and its kit resistor was resized.
+bars that feed the bars add about 0.5 ohm. Rg is 6.7 ohm (design/size_lna.py, from the drawn geometry), against 5.16 ohm before the core was drawn, and its kit resistor was
+resized.
 
 **DRC of the first drawing.** The tap ring's li had 0.08 um gaps at its corners (li.3), li enclosed the contacts of the 6 um pfet
 fingers by only 0.07 um (li.5), met2 enclosed the via of S_cc's drain on the casg bar too little (met2.5), and vias fell outside
