@@ -29,11 +29,18 @@ rreset reset_source rst_n 100
 venable enable_source 0 pwl(0 0 200n 0 200.2n {vdd_ao})
 renable enable_source en 100
 
-* charge = 8
-rcharge3 vdd_ao charge3 1k
-rcharge2 charge2 0 1k
-rcharge1 charge1 0 1k
-rcharge0 charge0 0 1k
+* charge pins strapped through 1k, 8 unless a run sets charge
+.param charge=8
+.param charge_bit3={floor(charge/8)} charge_bit2={floor(charge/4)-2*floor(charge/8)}
+.param charge_bit1={floor(charge/2)-2*floor(charge/4)} charge_bit0={charge-2*floor(charge/2)}
+vcharge3 charge3_level 0 {vdd_ao*charge_bit3}
+vcharge2 charge2_level 0 {vdd_ao*charge_bit2}
+vcharge1 charge1_level 0 {vdd_ao*charge_bit1}
+vcharge0 charge0_level 0 {vdd_ao*charge_bit0}
+rcharge3 charge3_level charge3 1k
+rcharge2 charge2_level charge2 1k
+rcharge1 charge1_level charge1 1k
+rcharge0 charge0_level charge0 1k
 
 * the radio switches the reference with en, and it is full 100 ns after en
 ireference reference_supply iref pwl(0 0 290n 0 300n 400u)
