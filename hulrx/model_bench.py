@@ -106,7 +106,7 @@ def run_deck(corner, name, body, title):
     return log
 
 
-_PRINTED = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
+_PRINTED = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
 def printed_values(log, expected, what):
@@ -283,6 +283,9 @@ def current_vectors(probe):
     return {position: f"y{probe.tag}_{position}" for position in range(len(probe.element.nets))}
 
 
+PROBE_ANALYSES = (("low", LOW_FREQUENCY), ("high", constants.GAIN_FREQUENCY))
+
+
 def run_probes(corner, probes, name):
     """Terminal currents of every probe at LOW_FREQUENCY and at 2.45 GHz."""
     body = []
@@ -293,20 +296,27 @@ def run_probes(corner, probes, name):
             lets.append(f"let {vector} = -i(v{probe.tag}_{position})")
     vectors = [line.split()[1] for line in lets]
     control = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
-    for label, frequency in (("low", LOW_FREQUENCY), ("high", constants.GAIN_FREQUENCY)):
+    for label, frequency in PROBE_ANALYSES:
         control += [f"ac lin 1 {frequency:g} {frequency:g}", *lets, f"wrdata {name}_{label}.dat {' '.join(vectors)}"]
     control.append(".endc")
     run_deck(corner, name, "\n".join(body + control), "model bench terminal probes")
+    read_probes(corner.folder, name, probes)
 
-    for label in ("low", "high"):
-        table = read_wrdata(corner.folder / f"{name}_{label}.dat", required=vectors)
-        if len(table) != 1:
-            raise MeasurementError(f"{table.path}: {len(table)} rows, expected one frequency")
+
+def read_probes(folder, name, probes):
+    """Fill each probe's currents from the deck's wrdata files, one frequency each."""
+    for label, frequency in PROBE_ANALYSES:
+        vectors = [vector for probe in probes for vector in current_vectors(probe).values()]
+        table = read_wrdata(Path(folder) / f"{name}_{label}.dat", required=vectors)
+        if len(table) != 1 or abs(table.scale[0] - frequency) > 1e-6 * frequency:
+            raise MeasurementError(f"{table.path}: expected one row at {frequency:g} Hz")
         for probe in probes:
             probe.currents[label] = {}
             for position, vector in current_vectors(probe).items():
-                value = complex(np.asarray(table[vector])[0])
-                probe.currents[label][position] = value * probe.count
+                value = np.asarray(table[vector])
+                if not np.iscomplexobj(value):
+                    raise MeasurementError(f"{table.path}: {vector} is real, expected a complex .ac current")
+                probe.currents[label][position] = complex(value[0]) * probe.count
 
 
 def admittance(probe, net, label="high"):
