@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout plot test signoff crossings clean
+.PHONY: all build layout plot test signoff crossings wake-events clean
 
 all: build signoff
 
@@ -26,6 +26,10 @@ signoff: build
 CROSSINGS := ff_hot_low_supply,ss_cold_high_supply,ss_passives_low,ff_passives_high
 crossings: build
 	signoff sim design/crossings.toml sparam noise switch wakeup powerdown --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# 1000 wake events of the model across temperature and supply, outside CI
+wake-events: build
+	$(PYTHON) -m hulrx.wake_events --out build/wake_events --record doc/wake_events.rst
 
 test:
 	$(PYTHON) -m pytest -q

@@ -901,3 +901,31 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def parameters_from_record(record):
+    """Parameters and BiasPath back from parameters_record's plain numbers."""
+    def device(values):
+        return model.Device(**{**values, "correlation": complex(*values["correlation"])})
+
+    def parameters(values):
+        return model.Parameters(**{
+            **values,
+            "lg": model.Coil(**values["lg"]),
+            "ls": model.Coil(**values["ls"]),
+            "m1": device(values["m1"]),
+            "m2": device(values["m2"]),
+            "tank": model.Tank(**values["tank"]),
+            "wiring": tuple(model.Capacitor(**wire) for wire in values["wiring"]),
+            "loads": tuple(model.Load(**load) for load in values["loads"]),
+        })
+
+    try:
+        return Measured(
+            parameters={point: parameters(record["parameters"][point]) for point in OPERATING_POINTS},
+            bias=model.BiasPath(**record["bias"]),
+            gate_voltages={point: float(record["gate_voltages"][point]) for point in OPERATING_POINTS},
+            ls_currents={point: float(record["ls_currents"][point]) for point in OPERATING_POINTS},
+        )
+    except (KeyError, TypeError) as error:
+        raise MeasurementError(f"model parameters record is incomplete ({error})") from None

@@ -295,3 +295,25 @@ def test_bench_whose_simulation_fails_exits_without_figures(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "ngspice failed on operating_point.sp" in result.stderr
+
+
+# wake-event grid
+
+def test_grid_blend_is_linear_and_keeps_text():
+    from hulrx import wake_events
+
+    records = [{"node": "rfg", "value": 1.0, "pair": [0.0, 2.0]}, {"node": "rfg", "value": 3.0, "pair": [4.0, 6.0]}]
+    assert wake_events._blend(records, [0.25, 0.75]) == {"node": "rfg", "value": 2.5, "pair": [3.0, 5.0]}
+    with pytest.raises(MeasurementError, match="differ"):
+        wake_events._blend([records[0], {**records[1], "node": "src"}], [0.5, 0.5])
+    with pytest.raises(MeasurementError, match="differ"):
+        wake_events._blend([records[0], {**records[1], "pair": [1.0]}], [0.5, 0.5])
+
+
+def test_grid_refuses_a_point_outside_it():
+    from hulrx import wake_events
+
+    with pytest.raises(MeasurementError, match="outside the grid"):
+        wake_events.Grid({}).at("tt", 100.0, 1.8)
+    with pytest.raises(MeasurementError, match="outside the grid"):
+        wake_events.Grid({}).at("tt", 27.0, 2.0)
