@@ -138,11 +138,6 @@ def paper_input_impedance(r_g, l_g, l_s, c_t, gm, omega):
     return r_g + 1j * omega * (l_g + l_s) + 1.0 / (1j * omega * c_t) + gm * l_s / c_t
 
 
-def paper_resonance(l_g, l_s, c_t):
-    """w0 = 1 / sqrt((Lg + Ls) Ct), from Cgs = 1 / (w0^2 (Lg + Ls)) of section 2.2."""
-    return 1.0 / math.sqrt((l_g + l_s) * c_t)
-
-
 def wiring_between(p, a, b):
     return sum(wire.capacitance for wire in p.wiring if {wire.a, wire.b} == {a, b})
 
