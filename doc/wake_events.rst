@@ -17,17 +17,17 @@ The model's parameters come from the model bench's block simulations, run at eve
      - 0.3438 to 0.3750
      - 0.3438 to 0.3750
    * - Gate voltage less its bias at READY (mV)
-     - -0.174 to 1.205
-     - -0.247 to 0.860
-     - -0.150 to 1.606
+     - -0.177 to 1.223
+     - -0.253 to 0.863
+     - -0.148 to 1.647
    * - Gain error at READY (dB), least to most
-     - 0.0000 to 0.0313
+     - 0.0000 to 0.0318
      - 0.0000 to 0.0192
-     - 0.0001 to 0.0413
+     - 0.0000 to 0.0423
    * - Gain error at READY (dB), mean
-     - 0.0133
+     - 0.0135
      - 0.0069
-     - 0.0170
+     - 0.0175
    * - Settled gain with the mirror's error (dB)
      - 21.00 to 22.64
      - 18.41 to 19.92
@@ -37,9 +37,9 @@ The model's parameters come from the model bench's block simulations, run at eve
      - 0.2188 to 0.2500
      - 0.2188 to 0.2500
    * - Gain error at READY (dB), CHARGE = 4, most
-     - 0.0313
+     - 0.0318
      - 0.0192
-     - 0.0413
+     - 0.0423
    * - Failures
      - 0
      - 0
@@ -60,17 +60,17 @@ The interpolation was checked at three points off the grid, where the model benc
    * - tt, 20 C, 1.7 V
      - -0.0091
      - -0.00033
-     - +0.0057
+     - +0.0058
      - -0.0001
    * - ss, 60 C, 1.9 V
      - -0.0021
      - -0.00021
-     - +0.0078
+     - +0.0079
      - +0.0001
    * - ff, -20 C, 1.65 V
      - -0.0279
      - +0.00078
-     - +0.0451
+     - +0.0460
      - +0.0013
 
 At every grid and check point the bench also compared the model's gain with the extracted macro's: the largest difference was 0.028 dB.

@@ -505,9 +505,13 @@ def analog_voltages(blocks, core, voltages):
     return mapped
 
 
-def switch_element():
-    """The fast-charge switch block as the core places it, across Rf."""
-    return netlist.parse_element("xs_fc iref rfg fast_charge fast_charge_b vdd vss fast_charge_switch")
+def switch_elements(core):
+    """The fast-charge switch as the core holds it, across Rf: its drawn devices, or the block on the schematic."""
+    found = [element for element in core.others if {"rfg", "iref"} <= set(element.nets)
+             and set(DRIVER_NETS) & set(element.nets)]
+    if not found:
+        raise MeasurementError("lna_core: no fast-charge switch between rfg and iref")
+    return found
 
 
 @dataclass
@@ -581,7 +585,8 @@ def measure_blocks(corner, core, blocks, points):
 
     # the fast-charge switch, on, at the gate's bias
     on = {**nominal, "fast_charge": corner.vdd_ao, "fast_charge_b": 0.0, "iref": nominal["rfg"]}
-    add("switch", Probe("", switch_element(), on, "iref"))
+    for element, count in grouped(switch_elements(core)):
+        add("switch", Probe("", element, on, "iref", count))
 
     # hulrx_analog's own elements
     handled = {"xcore"}
@@ -661,7 +666,7 @@ def measure_blocks(corner, core, blocks, points):
 
     cascode = named["xcascode_bias"][0]
     mixer_y = sum(admittance(probe, "gate") for probe in named["mixer"])
-    switch_resistance = fit_resistance(admittance(named["switch"][0], "iref", "low"))
+    switch_resistance = fit_resistance(sum(admittance(probe, "iref", "low") for probe in named["switch"]))
     base = dict(
         temperature=corner.temperature,
         source_resistance=fit_resistance(admittance(named["rsource"][0], "plane", "low")),
@@ -711,18 +716,25 @@ def kit_cell(name):
     return match.group(0) + "\n"
 
 
-def release_step(corner, core, bias, c_gate):
-    """Move of the gate node when S_fc opens, from the switch block and the macro's drivers.
+def release_step(corner, core, bias, p):
+    """Move of the gate node when S_fc opens, from the core's switch and the macro's drivers.
 
     The diode is its Thevenin equivalent (the gate's bias behind 1/gm) with
     IREF's node capacitance, and the gate node is the model's own capacitance.
     The switch gates are driven as in hulrx.sp: inv_2 cells on VDD_AO fed with
     the logic bridge's 150 ps ramps, both edges at once, with the extracted
-    couplings of the driver nets.
+    couplings of the driver nets. The step read a nanosecond later is taken
+    back to the release through the model's own decay.
     """
+    c_gate = model.gate_node_capacitance(p)
     start, settle, end = 0.5e-9, 1.5e-9, 2.5e-9
-    rf = core.filter_resistor
-    nets = {"rfg": "gate", "iref": "reference", "vss": "0"}
+    nets = {"rfg": "gate", "iref": "reference", "vss": "0", "vdd": "vdd",
+            "fast_charge": "fast_charge", "fast_charge_b": "fast_charge_b"}
+
+    def placed(element, name):
+        parameters = " ".join(f"{key}={value}" for key, value in element.parameters)
+        return f"{element.kind}{name} {' '.join(nets[net] for net in element.nets)} {element.model} {parameters}".rstrip()
+
     lines = [
         kit_cell("sky130_fd_sc_hd__inv_2"),
         f"vvdd vdd 0 {corner.vdd:.12g}",
@@ -731,8 +743,8 @@ def release_step(corner, core, bias, c_gate):
         f"rdiode bias reference {1.0 / bias.mirror_conductance:.12g}",
         f"creference reference 0 {bias.reference_capacitance:.12g}",
         f"cgate gate 0 {c_gate:.12g}",
-        f"xrf {' '.join(nets[net] for net in rf.nets)} {rf.model} " + " ".join(f"{k}={v}" for k, v in rf.parameters),
-        "xs_fc reference gate fast_charge fast_charge_b vdd 0 fast_charge_switch",
+        placed(core.filter_resistor, "rf"),
+        *(placed(element, f"switch{number}") for number, element in enumerate(switch_elements(core))),
         f"vlogic logic 0 pwl(0 {corner.vdd_ao:.12g} {start:.12g} {corner.vdd_ao:.12g} {start + BRIDGE_EDGE:.12g} 0)",
         f"vlogic_b logic_b 0 pwl(0 0 {start:.12g} 0 {start + BRIDGE_EDGE:.12g} {corner.vdd_ao:.12g})",
         "xdriver logic_b 0 0 vdd_ao vdd_ao fast_charge sky130_fd_sc_hd__inv_2",
@@ -760,7 +772,8 @@ def release_step(corner, core, bias, c_gate):
         ".endc",
     ]
     log = run_deck(corner, "release", "\n".join(lines), "model bench release of the fast-charge switch")
-    return printed_values(log, ["release_step"], "release")["release_step"]
+    step = printed_values(log, ["release_step"], "release")["release_step"]
+    return step * math.exp(((settle + end) / 2.0 - start) / model.release_time_constant(bias, c_gate))
 
 
 # the transistors
@@ -813,8 +826,7 @@ def fit_corner(corner):
     blocks = read_blocks(core)
     points = operating_points(corner, blocks.names)
     parameters, bias = measure_blocks(corner, core, blocks, points)
-    c_gate = model.gate_node_capacitance(parameters["nominal"])
-    bias = replace(bias, release_step=release_step(corner, core, bias, c_gate))
+    bias = replace(bias, release_step=release_step(corner, core, bias, parameters["nominal"]))
     return Measured(parameters, bias,
                     {point: points[point]["voltages"]["rfg"] for point in OPERATING_POINTS},
                     {point: points[point]["ls"] for point in OPERATING_POINTS})
