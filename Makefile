@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout plot test signoff crossings clean
+.PHONY: all build layout plot plots test signoff crossings iip3 clean
 
 all: build signoff
 
@@ -26,6 +26,23 @@ signoff: build
 CROSSINGS := ff_hot_low_supply,ss_cold_high_supply,ss_passives_low,ff_passives_high
 crossings: build
 	signoff sim design/crossings.toml sparam noise switch wakeup powerdown --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# two-tone intercept on the schematic at tt, outside CI; the record is kept,
+# failures too, in doc/records/iip3.txt
+iip3: build
+	@mkdir -p doc/records
+	@started=$$(date +%s); \
+	signoff sim signoff/hulrx.toml iip3 --corner tt --schematic --out build/iip3 > build/iip3.log 2>&1; \
+	status=$$?; cat build/iip3.log; \
+	{ echo "signoff sim signoff/hulrx.toml iip3 --corner tt --schematic"; \
+	  echo "exit status $$status after $$(( $$(date +%s) - started )) s"; \
+	  cat build/iip3.log; } > doc/records/iip3.txt; \
+	exit $$status
+
+# datasheet plots from sparam and noise at three corners and the run of make
+# iip3, outside CI; they need matplotlib
+plots: build
+	$(PYTHON) doc/plots/plot_datasheet.py
 
 test:
 	$(PYTHON) -m pytest -q

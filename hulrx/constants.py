@@ -48,3 +48,20 @@ READY = "v(ready)"
 STABILITY_BAND = (0.1e9, 10e9)
 STABILITY_PORT1_FILE = "stability_port1.dat"
 STABILITY_PORT2_FILE = "stability_port2.dat"
+
+# two-tone intercept: tones 10 MHz apart about 2.45 GHz, so that the tones
+# and both third-order products are whole multiples of 5 MHz and a 200 ns
+# window holds a whole number of periods of each
+TWO_TONE_LOW = 2.445e9
+TWO_TONE_HIGH = 2.455e9
+TWO_TONE_WINDOW = 200e-9
+TWO_TONE_SAMPLE = 5e-12
+TWO_TONE_SETTLED_DB = 0.1
+TWO_TONE_SOURCE_IMPURITY = 1e-3
+TWO_TONE_BALANCE_DB = 0.01
+TWO_TONE_OUTPUT_SHARE = 0.99
+TWO_TONE_MIN_SPAN_DB = 3.0
+FUND_SLOPE_TOLERANCE = 0.05
+IM3_SLOPE_TOLERANCE = 0.2
+IIP3_LEVEL_FILES = ("iip3_level1.dat", "iip3_level2.dat", "iip3_level3.dat")
+EMF = "v(emf)"

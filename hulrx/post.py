@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hulrx import constants, measure
+from hulrx import constants, measure, two_tone
 from hulrx.errors import MeasurementError
 from hulrx.wrdata import read_wrdata
 
@@ -124,7 +124,39 @@ def tone_gain(folder):
     }
 
 
-COMMANDS = {"sparam": sparam, "noise": noise, "wakeup": wakeup, "stability": stability, "tone_gain": tone_gain}
+def iip3_levels(folder):
+    levels = []
+    for name in constants.IIP3_LEVEL_FILES:
+        table = read_wrdata(folder / name, required=[constants.RFOUT, constants.EMF])
+        time = _scale(table, "time")
+        if any(np.iscomplexobj(table[vector]) for vector in (constants.RFOUT, constants.EMF)):
+            raise MeasurementError(f"{table.path}: a transient vector is complex")
+        try:
+            levels.append(two_tone.level(time, table[constants.RFOUT], table[constants.EMF]))
+        except MeasurementError as error:
+            raise MeasurementError(f"{table.path}: {error}") from None
+    return levels
+
+
+def iip3(folder):
+    result = two_tone.intercept(iip3_levels(folder))
+    return {
+        "iip3_dbm": result.iip3_dbm,
+        "iip3_lower_dbm": result.lower_dbm,
+        "iip3_upper_dbm": result.upper_dbm,
+        "fund_slope": result.fund_slope,
+        "im3_slope": result.im3_slope,
+    }
+
+
+COMMANDS = {
+    "sparam": sparam,
+    "noise": noise,
+    "wakeup": wakeup,
+    "stability": stability,
+    "tone_gain": tone_gain,
+    "iip3": iip3,
+}
 
 
 def main(argv=None):
