@@ -32,7 +32,7 @@ xmixer rfout lo 0 mixer_quad
 
 * At the default reltol the products at -45 dbm read 0.8 db below a run at
 * 1e-5, because newton stops within reltol of the 1.8 v on rfout. At 1e-5
-* the step control cuts about 1500 steps short, and the trapezoidal rule's
+* the step control cuts 1500 to 2800 steps short, and the trapezoidal rule's
 * warping then changes from step to step, which modulates the tones and
 * moved the products at -35 dbm by up to 0.18 db. trtol=70 keeps every step
 * at 5 ps. reltol=1e-7 with trtol=7000 reads the same within 0.002 db, and a

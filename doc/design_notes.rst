@@ -103,6 +103,21 @@ bench-side finger of M1 and one of the replica, held by voltage-controlled sourc
 ss_hot both ways, ``signoff sim signoff/hulrx.toml sparam --corner ss_hot``) and survive extraction. In the mismatch samples each probe finger takes a draw of its own, so the headroom over the
 samples also holds the probe's spread (sigma about 6 mV).
 
+**Newton tolerance on the two-tone products.** At the default reltol the lower third-order product at -45 dBm read -120.67 dBV,
+0.78 dB below a run at reltol 1e-5 (-119.89 dBV), and the figure moved with the level as if the products had a floor. Cause: Newton
+stops once two iterates agree within reltol of the node voltage, which on RFOUT at 1.8 V is 1.8 mV at the default, against products
+near 1 uV. The cubic stage of the test cases showed the same, 0.05 dB low at the default and within 0.003 dB at reltol 1e-8. Fix:
+the iip3 deck runs at reltol 1e-5, and reltol 1e-7 reads the same within 0.002 dB (hand runs of the iip3 deck at tt on the schematic).
+
+**Uneven steps modulate the tones.** With reltol 1e-5 alone the step control cut 1,500 to 2,800 of about 50,000 steps below 5 ps,
+and the products at -35 dBm moved by 0.12 and 0.18 dB. At reltol 1e-6 it cut 45,000, and the lower product at -35 dBm read 4.7 dB
+high. Cause: the trapezoidal rule's warping of frequency depends on the step, so a step that changes from point to point modulates
+the gain at the tones, and the sidebands land on the products. Fix: trtol 70 with reltol 1e-5, which leaves every step after the
+first few at 5 ps. At -40 dBm a 2.5 ps step moves the intercepts by at most 0.011 dB, and in the run of ``make iip3`` the products
+move by at most 0.043 dB between the two 200 ns windows. IIP3 is -1.42 dBm on the schematic (``make iip3``) and -0.99 dBm on the
+extracted core (``signoff sim signoff/hulrx.toml iip3 --corner tt``), with a fundamental slope of 0.999 and a slope of 2.97 for the
+lower product, which is the worse one.
+
 Layout
 ------
 

@@ -14,8 +14,7 @@ rout rfout 0 1k
 
 .tran 5p 450n 0 5p
 
-* Newton stops within reltol of the 1.8 v output, and at the default the
-* products read 0.05 db low
+* at the default reltol newton leaves the products 0.05 db low
 .option reltol=1e-8
 
 .control

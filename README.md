@@ -39,12 +39,17 @@ Cex, Lg and Ls are set on the extracted core, so the schematic figures are those
 | Active power, tt | 7.91 mW | 7.91 mW | at most 10 mW |
 | Power-down current of VDD, ff_hot | 0.00033 uA | 0.0038 uA | at most 1 uA |
 | Least Edwards-Sinsky mu, 0.1 to 10 GHz | 1.012 (ff_cold, at 10 GHz) | 1.014 (ff_cold, at 10 GHz) | at least 1 |
+| IIP3, two tones at 2.445 and 2.455 GHz, tt | -0.99 dBm | -1.42 dBm | at least -12 dBm (stretch) |
 
 The drawn core passes its own sign-off, `signoff run signoff/lna_core.toml` (SIGNOFF PASS): no DRC error in the kit's KLayout deck or
 in Magic's full rules, an LVS match of 103 devices and 11 ports, 440 fF of extracted wiring, and a noise figure of 3.58 dB at ss_hot
 (2.55 dB at tt) with the rest of the macro around it, against 4.5 dB. The model, the
-sequencer's own bench, its OpenROAD flow, IIP3 and the datasheet are not built yet. signoff/pending lists them, and the run of
+sequencer's own bench, its OpenROAD flow and the datasheet are not built yet. signoff/pending lists them, and the run of
 signoff/hulrx.toml ends SIGNOFF OPEN.
+
+IIP3 is set on the schematic at tt, so its schematic figure is that of `make iip3`, recorded in doc/records/iip3.txt. In `signoff run`
+the same bench simulates the extracted core, and its row is a stretch row that gates nothing. The extracted figure above is from
+`signoff sim signoff/hulrx.toml iip3 --corner tt`.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
@@ -67,7 +72,7 @@ The project needs these tools, which `.ci/run` checks for:
 - KLayout's Python module (`$PYTHON_EXE`, else `python3`) for the layout script, and Magic and Netgen, which signoff runs for
   extraction and LVS.
 - The SKY130 PDK (sky130A) under `PDK_ROOT`.
-- Python 3.11 with numpy and pytest.
+- Python 3.11 with numpy and pytest, and matplotlib for `make plots` alone.
 
 | Command | Does |
 |---|---|
@@ -75,6 +80,8 @@ The project needs these tools, which `.ci/run` checks for:
 | `make layout` | writes build/layout/lna_core.gds |
 | `make test` | runs the pytest cases of the measurement package |
 | `make plot` | redraws doc/lna_core_layout.png from the layout |
+| `make iip3` | runs the two-tone bench on the schematic at tt and writes doc/records/iip3.txt, outside CI (3 min) |
+| `make plots` | runs sparam and noise at tt, ss_hot and ff_hot and draws doc/gain_s11.png, doc/noise_figure.png and doc/two_tone.png from them and from the run of `make iip3`, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (design/crossings.toml), outside CI |
 
 ## Layout of the repository
@@ -82,11 +89,11 @@ The project needs these tools, which `.ci/run` checks for:
 | Folder | Holds |
 |---|---|
 | circuits/ | one subcircuit a file (lna_core, fast_charge_switch, cascode_bias, tank, coil) and the assemblies hulrx_analog and hulrx |
-| benches/ | ngspice decks (sparam, noise, stability, tone_gain, wakeup, powerdown, switch) and their fixtures (source, mixer quad, awake control levels) |
+| benches/ | ngspice decks (sparam, noise, stability, tone_gain, wakeup, powerdown, switch, iip3) and their fixtures (source, mixer quad, awake control levels) |
 | layout/ | lna_core.py, the klayout.db script of the core, and the script of its plot |
 | rtl/ | the sequencer |
-| hulrx/ | measurements: ngspice output reader, gain, S11, noise figure, S-parameters and mu, windowed tone gain |
+| hulrx/ | measurements: ngspice output reader, gain, S11, noise figure, S-parameters and mu, windowed tone gain, two-tone intercept |
 | design/ | size_lna.py, the sizing script, and the crossing corners |
 | signoff/ | the configurations of the macro and of the drawn core, the macro's locked limits and the pending list |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, the datasheet's plots and the script that draws them (doc/plots/), and records of runs outside CI (doc/records/) |
 | tests/ | pytest cases, with inputs in tests/cases/ and planted faults in tests/faults/ |
