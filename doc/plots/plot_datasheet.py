@@ -145,9 +145,9 @@ def intercept_plot(folder, command, picture):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plot_datasheet.py", description="Draws the datasheet's plots into doc/.")
     parser.add_argument("--sweeps", type=Path, help="a finished run of sparam and noise at tt, ss_hot and ff_hot")
-    parser.add_argument("--two-tone", type=Path, default=TWO_TONE_FOLDER, help="the folder of make iip3")
+    parser.add_argument("--two-tone", type=Path, default=ROOT / TWO_TONE_FOLDER, help="the folder of make iip3")
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--out", type=Path, default=ROOT / "doc")
     arguments = parser.parse_args(argv)
 
     if arguments.sweeps is None:
