@@ -48,8 +48,7 @@ sequencer's own bench, its OpenROAD flow and the datasheet are not built yet. si
 signoff/hulrx.toml ends SIGNOFF OPEN.
 
 IIP3 is set on the schematic at tt, so its schematic figure is that of `make iip3`, recorded in doc/records/iip3.txt. In `signoff run`
-the same bench simulates the extracted core, and its row is a stretch row that gates nothing. The extracted figure above is from
-`signoff sim signoff/hulrx.toml iip3 --corner tt`.
+the same bench simulates the extracted core, and its row is a stretch row that gates nothing.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
