@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout plot test signoff crossings wake-events clean
+.PHONY: all build layout plot plots test signoff crossings wake-events iip3 clean
 
 all: build signoff
 
@@ -30,6 +30,23 @@ crossings: build
 # 1000 wake events of the model across temperature and supply, outside CI
 wake-events: build
 	$(PYTHON) -m hulrx.wake_events --out build/wake_events --record doc/wake_events.rst
+
+# two-tone intercept on the schematic at tt, outside CI; the record is kept,
+# failures too, in doc/records/iip3.txt
+iip3: build
+	@mkdir -p doc/records
+	@started=$$(date +%s); \
+	signoff sim signoff/hulrx.toml iip3 --corner tt --schematic --out build/iip3 > build/iip3.log 2>&1; \
+	status=$$?; cat build/iip3.log; \
+	{ echo "signoff sim signoff/hulrx.toml iip3 --corner tt --schematic"; \
+	  echo "exit status $$status after $$(( $$(date +%s) - started )) s"; \
+	  cat build/iip3.log; } > doc/records/iip3.txt; \
+	exit $$status
+
+# datasheet plots from sparam and noise at three corners and the run of make
+# iip3, outside CI; they need matplotlib
+plots: build
+	$(PYTHON) doc/plots/plot_datasheet.py
 
 test:
 	$(PYTHON) -m pytest -q
