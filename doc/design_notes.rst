@@ -141,3 +141,31 @@ resized.
 fingers by only 0.07 um (li.5), met2 enclosed the via of S_cc's drain on the casg bar too little (met2.5), and vias fell outside
 shortened met1 strips (via.4a, via.5a). Fix: the ring's sides are one li strip, strip ends are placed from the contact rows, the via has a
 0.4 um pad, and vias are placed inside their strips.
+
+Model
+-----
+
+**Overlap left out of the operating-point capacitances.** For one 5 um finger at tt the operating-point values gave Cgd = -3 aF and
+Cgg = 3.8 fF, while the finger's terminal admittances gave Cgd = 1.24 fF and Cgg = 6.22 fF. Cause: the operating-point capacitances
+of the kit's model leave out the overlap and fringe capacitance. Fix: the model bench fits every device group from its ``.ac``
+terminal currents, each terminal driven in turn. design/size_lna.py still takes Cgs from the operating point, so its Ct is short by
+about 100 fF, which accounts for part of the gap between its 0.49 pF of Cex and the 0.35 pF that the extracted core needed. The
+script was not changed.
+
+**Induced gate noise of the kit's model.** The textbook delta of about 2 gamma put the model's noise figure well off ``.noise``, because
+the kit's model makes little induced gate noise (delta 0.023, correlation about -0.17j at tt). Fix: gamma, delta and the correlation
+are fitted at each corner from a ``.noise`` run of one finger, and the model's noise figure is then within 0.01 dB of the macro's
+``.noise`` at every corner (``signoff sim signoff/hulrx.toml model``, extracted core).
+
+**Hand runs differ from runs under signoff.** A hand run of the release deck read a step of 0.591 mV where the same deck under signoff
+read 0.651 mV. Cause: signoff's start-up file sets ``ngbehavior=hsa``, under which the threshold of S_fc's pfet_01v8_lvt is 5 mV lower
+(0.518 against 0.523 V). Fix: hand runs use signoff's start-up file (``SPICE_USERINIT_DIR``), and every figure quoted is from a run
+under signoff. This holds for a hand run of any deck.
+
+**Release step read late.** The release transient took the gate's step 1.5 to 2.5 ns after the release, when it had decayed by about
+1.5 %. Fix: the step is referred back to the release through the model's own time constant. A separate transient of the analog macro's
+release gave 0.6605 mV and a time constant near 99 ns at tt, against the bench's 0.661 mV and 99 ns.
+
+**Gate move under the tone.** The model's gate move from release to READY is about 25 % below the wakeup bench's (0.48 against 0.65 mV
+at tt). Cause: once S_fc opens, the -40 dBm tone is rectified onto the gate through Rf, about 0.06 mV at tt, which a small-signal model
+can't hold, and the rest is the bench's own averaging windows. Its effect on the gain error at READY is at most 0.005 dB (ff_cold).
