@@ -1,0 +1,286 @@
+`timescale 1ns / 1ps
+
+module hulrx_seq_tb;
+
+  localparam real HalfPeriod = 15.625;
+  localparam int WakeEdge = 3;
+  localparam int LeastLength = 4;
+  localparam int WaitLimit = 40;
+
+  logic       clk = 1'b0;
+  logic       clock_on = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       en = 1'b0;
+  logic [3:0] charge = 4'd8;
+  logic       bias_en;
+  logic       fast_charge;
+  logic       ready;
+
+  int    cases = 0;
+  int    checks = 0;
+  int    failures = 0;
+  string case_name = "start";
+
+  hulrx_seq dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .en(en),
+      .charge(charge),
+      .bias_en(bias_en),
+      .fast_charge(fast_charge),
+      .ready(ready)
+  );
+
+  // 32 MHz clock, which always stops low
+  always #HalfPeriod if (clock_on || clk) clk = ~clk;
+
+  // reference model
+  // The model counts rising edges since the clear was lifted: the synchroniser
+  // takes two, bias_en and fast_charge rise on the third, fast_charge lasts
+  // the latched length and ready follows one edge after its release.
+  logic model_clear;
+  int   model_edges = 0;
+  int   model_length = LeastLength;
+  logic model_bias_en;
+  logic model_fast_charge;
+  logic model_ready;
+
+  assign model_clear = !(rst_n && en);
+
+  always @(posedge clk or posedge model_clear) begin
+    if (model_clear) begin
+      model_edges <= 0;
+    end else begin
+      if (model_edges == WakeEdge - 1) model_length <= (charge < LeastLength) ? LeastLength : charge;
+      if (model_edges < 255) model_edges <= model_edges + 1;
+    end
+  end
+
+  assign model_bias_en = !model_clear && model_edges >= WakeEdge;
+  assign model_fast_charge = model_bias_en && model_edges < WakeEdge + model_length;
+  assign model_ready = model_bias_en && model_edges >= WakeEdge + model_length + 1;
+
+  // comparison
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL %s at %0.3f ns: %s", case_name, $realtime, what);
+  endtask
+
+  task automatic compare(input string at);
+    checks++;
+    if (bias_en !== model_bias_en || fast_charge !== model_fast_charge || ready !== model_ready)
+      fail($sformatf("%s, bias_en %b fast_charge %b ready %b, model %b %b %b", at, bias_en,
+                     fast_charge, ready, model_bias_en, model_fast_charge, model_ready));
+  endtask
+
+  task automatic expect_level(input string what, input logic actual, input logic wanted);
+    checks++;
+    if (actual !== wanted) fail($sformatf("%s is %b, expected %b", what, actual, wanted));
+  endtask
+
+  always @(negedge clk) compare("mid-cycle");
+
+  always @(en or rst_n) begin
+    #1;
+    compare("1 ns after an input");
+  end
+
+  always @(bias_en or fast_charge or ready) begin
+    #0.1;
+    compare("after an output change");
+  end
+
+  // stimulus helpers, inputs always move away from the rising edge
+  task automatic start_case(input string name);
+    cases++;
+    case_name = name;
+    clock_on = 1'b1;
+    en = 1'b0;
+    rst_n = 1'b0;
+    repeat (2) @(negedge clk);
+    rst_n = 1'b1;
+    @(negedge clk);
+  endtask
+
+  task automatic cycles(input int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  task automatic stop_clock;
+    clock_on = 1'b0;
+    wait (!clk);
+    #(4 * HalfPeriod);
+  endtask
+
+  task automatic wait_for_fast_charge;
+    for (int cycle = 0; cycle < WaitLimit; cycle++) begin
+      @(negedge clk);
+      if (fast_charge === 1'b1) return;
+    end
+    fail("fast_charge never rose");
+  endtask
+
+  // Awaits the wake from a mid-cycle sample, counts the cycles of fast_charge
+  // and checks that ready rises exactly one cycle after the release.
+  task automatic check_wake(input int length);
+    int high_cycles;
+    wait_for_fast_charge();
+    high_cycles = 0;
+    while (fast_charge === 1'b1 && high_cycles <= WaitLimit) begin
+      expect_level("bias_en during the charge", bias_en, 1'b1);
+      expect_level("ready during the charge", ready, 1'b0);
+      high_cycles++;
+      @(negedge clk);
+    end
+    checks++;
+    if (high_cycles != length)
+      fail($sformatf("fast_charge lasted %0d cycles, expected %0d", high_cycles, length));
+    expect_level("ready in the cycle of the release", ready, 1'b0);
+    @(negedge clk);
+    expect_level("ready one cycle after the release", ready, 1'b1);
+    expect_level("fast_charge after the release", fast_charge, 1'b0);
+    expect_level("bias_en with ready", bias_en, 1'b1);
+  endtask
+
+  task automatic expect_off(input string what);
+    expect_level({"bias_en ", what}, bias_en, 1'b0);
+    expect_level({"fast_charge ", what}, fast_charge, 1'b0);
+    expect_level({"ready ", what}, ready, 1'b0);
+  endtask
+
+  function automatic int length_of(input int count);
+    return (count < LeastLength) ? LeastLength : count;
+  endfunction
+
+  // cases
+  initial begin
+    // every charge count
+    for (int count = 0; count < 16; count++) begin
+      start_case($sformatf("charge %0d", count));
+      charge = count[3:0];
+      en = 1'b1;
+      check_wake(length_of(count));
+      cycles(4);
+      en = 1'b0;
+      #1 expect_off("after en fell");
+      cycles(3);
+    end
+
+    // abort during the charge, at its first, a middle and its last cycle
+    for (int into = 0; into < 3; into++) begin
+      start_case($sformatf("en low during the charge, case %0d", into));
+      charge = 4'd10;
+      en = 1'b1;
+      wait_for_fast_charge();
+      cycles((into == 0) ? 0 : (into == 1) ? 4 : 9);
+      #3 en = 1'b0;
+      #1 expect_off("after en fell during the charge");
+      cycles(20);
+      expect_off("20 cycles after the abort");
+    end
+
+    // abort during synchronisation, then a full synchroniser delay again
+    start_case("en low during synchronisation");
+    charge = 4'd6;
+    en = 1'b1;
+    cycles(1);
+    en = 1'b0;
+    cycles(3);
+    en = 1'b1;
+    check_wake(6);
+
+    // en low while the clock is stopped, awake and during the charge
+    start_case("en low with the clock stopped, awake");
+    charge = 4'd5;
+    en = 1'b1;
+    check_wake(5);
+    stop_clock();
+    en = 1'b0;
+    #1 expect_off("1 ns after en fell, clock stopped");
+    #200 expect_off("200 ns after en fell, clock stopped");
+    compare("clock stopped");
+    clock_on = 1'b1;
+    cycles(10);
+    expect_off("after the clock restarted");
+
+    start_case("en low with the clock stopped, charging");
+    charge = 4'd12;
+    en = 1'b1;
+    wait_for_fast_charge();
+    cycles(2);
+    stop_clock();
+    expect_level("fast_charge held with the clock stopped", fast_charge, 1'b1);
+    en = 1'b0;
+    #1 expect_off("1 ns after en fell, clock stopped");
+    #200 expect_off("200 ns after en fell, clock stopped");
+    clock_on = 1'b1;
+    cycles(20);
+    expect_off("after the clock restarted");
+
+    // reset asserted while awake clears as en does
+    start_case("rst_n low while awake");
+    charge = 4'd4;
+    en = 1'b1;
+    check_wake(4);
+    cycles(2);
+    rst_n = 1'b0;
+    #1 expect_off("after rst_n fell");
+    cycles(5);
+    expect_off("with rst_n held low and en high");
+
+    // en already high at the reset release
+    start_case("en high at the reset release");
+    rst_n = 1'b0;
+    en = 1'b1;
+    charge = 4'd7;
+    cycles(6);
+    expect_off("with en high in reset");
+    #3 rst_n = 1'b1;
+    check_wake(7);
+
+    // en pulses shorter than a clock period, between edges and across one
+    start_case("en pulse between edges");
+    charge = 4'd8;
+    #3 en = 1'b1;
+    #10 en = 1'b0;
+    cycles(20);
+    expect_off("20 cycles after a short pulse");
+
+    start_case("en pulse across an edge");
+    charge = 4'd8;
+    #5 en = 1'b1;
+    #20 en = 1'b0;
+    cycles(20);
+    expect_off("20 cycles after a pulse across an edge");
+    en = 1'b1;
+    check_wake(8);
+
+    // a second wake after a power-down
+    start_case("second wake after a power-down");
+    charge = 4'd5;
+    en = 1'b1;
+    check_wake(5);
+    cycles(3);
+    en = 1'b0;
+    cycles(3);
+    expect_off("in the power-down between wakes");
+    charge = 4'd9;
+    en = 1'b1;
+    check_wake(9);
+    cycles(3);
+
+    clock_on = 1'b0;
+    #100;
+    if (checks == 0) fail("no check ran");
+    $display("%0d cases, %0d checks", cases, checks);
+    $display("bench_failures = %0d", failures);
+    $finish;
+  end
+
+  // a hung bench stops without a figure
+  initial begin
+    #1ms;
+    $fatal(1, "the bench did not finish within 1 ms");
+  end
+
+endmodule
