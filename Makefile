@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout plot test signoff crossings clean
+.PHONY: all build layout plot test logic signoff crossings clean
 
 all: build signoff
 
@@ -29,6 +29,9 @@ crossings: build
 
 test:
 	$(PYTHON) -m pytest -q
+
+logic:
+	bash tb/run.sh
 
 clean:
 	rm -rf build
