@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout plot test logic signoff crossings clean
+.PHONY: all build layout plot test logic flow signoff crossings clean
 
 all: build signoff
 
@@ -32,6 +32,9 @@ test:
 
 logic:
 	bash tb/run.sh
+
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
