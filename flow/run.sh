@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Runs the stock OpenROAD flow on the sequencer, times the routed block one
-# corner at a time and prints its figures.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -15,7 +13,7 @@ results=$work/results/sky130hd/hulrx_seq/base
 rm -rf "$work"/{logs,objects,reports,results}
 mkdir -p "$work"
 
-# liberty, ends of 1.62 to 1.98 V and -40 to 85 C as near as the kit has them
+# ends of 1.62 to 1.98 V and -40 to 85 C as near as the kit has them
 library=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export SLOW_LIB_FILES=$library/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES=$library/sky130_fd_sc_hd__ff_n40C_1v95.lib

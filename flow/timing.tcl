@@ -1,4 +1,4 @@
-# One corner a session, because a multi-corner session mixes the corners'
+# one corner is loaded at a time, because a session with both mixes their
 # clock latencies.
 read_liberty $::env(HULRX_LIBERTY)
 read_db $::env(HULRX_RESULTS)/6_final.odb

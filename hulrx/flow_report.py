@@ -1,9 +1,4 @@
-"""Figures of the sequencer's OpenROAD flow, read from the reports that it and
-the one-corner timing sessions of flow/run.sh leave in the work folder.
-"""
-
 import argparse
-import math
 import re
 import sys
 from pathlib import Path

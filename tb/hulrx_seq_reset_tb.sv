@@ -1,9 +1,5 @@
 `timescale 1ns / 1ps
 
-// One power-up of the sequencer. Every input starts unknown, as it does while
-// the always-on supply ramps, and the power-on reset is asserted at 2 ns.
-// A reset already low at time zero would raise no edge on the asynchronous
-// clear in an event simulator, which is why it is driven from x here.
 module reset_startup #(
     parameter int Charge = 0,
     parameter int EnMode = 0,
@@ -57,6 +53,9 @@ module reset_startup #(
 
   always #HalfPeriod if (clock_on) clk = ~clk;
 
+  // every input starts unknown, as while the always-on supply ramps. a reset
+  // already low at time zero raises no edge on the asynchronous clear in an
+  // event simulator, so rst_n is driven from x at 2 ns.
   // en modes: low, high, unknown in reset then low or high, toggling in reset
   initial begin
     #AssertAt;

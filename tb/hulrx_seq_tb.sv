@@ -35,9 +35,8 @@ module hulrx_seq_tb;
   always #HalfPeriod if (clock_on || clk) clk = ~clk;
 
   // reference model
-  // The model counts rising edges since the clear was lifted: the synchroniser
-  // takes two, bias_en and fast_charge rise on the third, fast_charge lasts
-  // the latched length and ready follows one edge after its release.
+  // it counts rising edges since the clear was lifted. bias_en and fast_charge
+  // rise on the third, and ready one edge after fast_charge ends.
   logic model_clear;
   int   model_edges = 0;
   int   model_length = LeastLength;
@@ -120,8 +119,7 @@ module hulrx_seq_tb;
     fail("fast_charge never rose");
   endtask
 
-  // Awaits the wake from a mid-cycle sample, counts the cycles of fast_charge
-  // and checks that ready rises exactly one cycle after the release.
+  // charge length and ready, from mid-cycle samples
   task automatic check_wake(input int length);
     int high_cycles;
     wait_for_fast_charge();

@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# Compiles and runs the sequencer's bench and its reset test. A figure line that
-# is missing or repeated fails the run, so a bench that stopped early never reads
-# as clean.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -17,6 +14,8 @@ run() {
         exit 1
     }
     grep -v '\$finish called' "$work/$bench.log"
+
+    # a bench that stopped early prints no figure, and must not read as clean
     if [ "$(grep -Ec "^$figure = [0-9]+$" "$work/$bench.log")" != 1 ]; then
         echo "run.sh: $bench printed no single $figure line" >&2
         exit 1
