@@ -42,9 +42,22 @@ Cex, Lg and Ls are set on the extracted core, so the schematic figures are those
 
 The drawn core passes its own sign-off, `signoff run signoff/lna_core.toml` (SIGNOFF PASS): no DRC error in the kit's KLayout deck or
 in Magic's full rules, an LVS match of 103 devices and 11 ports, 440 fF of extracted wiring, and a noise figure of 3.58 dB at ss_hot
-(2.55 dB at tt) with the rest of the macro around it, against 4.5 dB. The model, the
-sequencer's own bench, its OpenROAD flow, IIP3 and the datasheet are not built yet. signoff/pending lists them, and the run of
-signoff/hulrx.toml ends SIGNOFF OPEN.
+(2.55 dB at tt) with the rest of the macro around it, against 4.5 dB. The model, IIP3 and the datasheet are not built yet.
+signoff/pending lists them, and the run of signoff/hulrx.toml ends SIGNOFF OPEN.
+
+The sequencer's figures are from `signoff sim signoff/hulrx.toml logic --corner tt` and `signoff sim signoff/hulrx.toml flow
+--corner tt`. The logic bench runs the RTL in Icarus, and the flow bench times the routed block on its OpenRCX extraction, with
+one Liberty corner loaded at a time, propagated clocks and a derate of 0.95 early and 1.05 late on cell and net delays.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Failures of the self-checking bench, 27 cases and 1419 checks | 0 | 0 |
+| Unknown outputs in and after reset, 240 power-ups | 0 | 0 |
+| Worst setup or hold slack, slow Liberty (ss, 100 C, 1.60 V) | 0.857 ns (hold) | at least 0 |
+| Worst setup or hold slack, fast Liberty (ff, -40 C, 1.95 V) | 0.108 ns (hold) | at least 0 |
+| Routing DRC, antenna and final-report violations | 0 | 0 |
+| Power at tt (25 C, 1.80 V), awake, 32 MHz clock, other inputs static | 24.8 uW | |
+| Cell area, in a 50 x 50 um die | 701 um^2 | |
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
@@ -64,6 +77,7 @@ The project needs these tools, which `.ci/run` checks for:
 - `signoff`, the sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a run whose
   last line is SIGNOFF PASS is signed off.
 - ngspice with XSPICE and the ivlng d_cosim shim, Icarus Verilog, Yosys and Verilator.
+- OpenROAD and the OpenROAD flow scripts (`FLOW_HOME`, default /opt/orfs/flow) for the sequencer's flow.
 - KLayout's Python module (`$PYTHON_EXE`, else `python3`) for the layout script, and Magic and Netgen, which signoff runs for
   extraction and LVS.
 - The SKY130 PDK (sky130A) under `PDK_ROOT`.
@@ -74,6 +88,8 @@ The project needs these tools, which `.ci/run` checks for:
 | `make` | builds the sequencer model and the layout of lna_core, and runs `signoff run` on every configuration in signoff/ |
 | `make layout` | writes build/layout/lna_core.gds |
 | `make test` | runs the pytest cases of the measurement package |
+| `make logic` | runs the sequencer's self-checking bench and its reset test in Icarus |
+| `make flow` | runs the sequencer through the OpenROAD flow in build/flow and prints its slack, violations, power and area |
 | `make plot` | redraws doc/lna_core_layout.png from the layout |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (design/crossings.toml), outside CI |
 
@@ -85,7 +101,9 @@ The project needs these tools, which `.ci/run` checks for:
 | benches/ | ngspice decks (sparam, noise, stability, tone_gain, wakeup, powerdown, switch) and their fixtures (source, mixer quad, awake control levels) |
 | layout/ | lna_core.py, the klayout.db script of the core, and the script of its plot |
 | rtl/ | the sequencer |
-| hulrx/ | measurements: ngspice output reader, gain, S11, noise figure, S-parameters and mu, windowed tone gain |
+| tb/ | the sequencer's self-checking testbench, its reset test and the script that runs both |
+| flow/ | the flow's design configuration and constraints, the one-corner timing sessions and the script that runs them |
+| hulrx/ | measurements: ngspice output reader, gain, S11, noise figure, S-parameters and mu, windowed tone gain, flow reports |
 | design/ | size_lna.py, the sizing script, and the crossing corners |
 | signoff/ | the configurations of the macro and of the drawn core, the macro's locked limits and the pending list |
 | doc/ | design review and design notes |
