@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout plot plots test signoff crossings wake-events iip3 clean
+.PHONY: all build layout plot plots test logic flow signoff crossings wake-events iip3 clean
 
 all: build signoff
 
@@ -50,6 +50,12 @@ plots: build
 
 test:
 	$(PYTHON) -m pytest -q
+
+logic:
+	bash tb/run.sh
+
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
