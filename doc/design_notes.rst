@@ -60,6 +60,16 @@ without a clock edge. Fix: one threshold at half of VDD_AO, behind kit buffers w
 **No time scale in the RTL.** Without a timescale, the ivlng shim stepped the vvp model in units of 1 s, and the outputs never changed.
 Fix: the sequencer carries a timescale of 1 ns / 1 ps.
 
+**Reset from time zero in Icarus.** With RST_N low from time zero, as a declaration's initial value, the asynchronous clear saw no
+falling edge, and the flops stayed x until the first clock edge, or for good with the clock stopped. Cause: Icarus triggers the clear
+on an edge, where the real flop clears on the level. Fix: the reset test drives RST_N and every other input from x at 2 ns, so that
+the clear sees its edge as it would at power-up.
+
+**Hold binds the routed sequencer.** The setup slack is about 22 ns at both Liberty corners, and the worst paths are hold paths, the
+fast_charge register into itself at the fast corner. Fix: the flow repairs hold at both corners with a margin of 0.1 ns (5 delay
+gates and 9 delay buffers), and the one-corner timing reads 0.108 ns at the fast corner (``signoff sim signoff/hulrx.toml flow``).
+A run without the derate read 0.126 ns there, so the derate that the flow writes back into its final constraints is in effect.
+
 Benches
 -------
 
