@@ -40,10 +40,14 @@ Cex, Lg and Ls are set on the extracted core, so the schematic figures are those
 | Power-down current of VDD, ff_hot | 0.00033 uA | 0.0038 uA | at most 1 uA |
 | Least Edwards-Sinsky mu, 0.1 to 10 GHz | 1.012 (ff_cold, at 10 GHz) | 1.014 (ff_cold, at 10 GHz) | at least 1 |
 | IIP3, two tones at 2.445 and 2.455 GHz, tt | -0.99 dBm | -1.42 dBm | at least -12 dBm (stretch) |
+| Model gain less the transistors' gain at 2.45 GHz | 0.026 dB (ss_cold) | 0.026 dB, tt only | at most 0.5 dB |
 
 The drawn core passes its own sign-off, `signoff run signoff/lna_core.toml` (SIGNOFF PASS): no DRC error in the kit's KLayout deck or
 in Magic's full rules, an LVS match of 103 devices and 11 ports, 440 fF of extracted wiring, and a noise figure of 3.58 dB at ss_hot
-(2.55 dB at tt) with the rest of the macro around it, against 4.5 dB.
+(2.55 dB at tt) with the rest of the macro around it, against 4.5 dB. With the model, the sequencer's bench and flow and IIP3 in
+place, `signoff run signoff/hulrx.toml` ends SIGNOFF PASS, with its three planted faults caught. doc/datasheet.rst gives every figure
+with its minimum, typical and maximum over the corners, the wake-up timing against CHARGE, mismatch, the model's agreement and the
+ratings.
 
 The sequencer's figures are from `signoff sim signoff/hulrx.toml logic --corner tt` and `signoff sim signoff/hulrx.toml flow
 --corner tt`. The logic bench runs the RTL in Icarus, and the flow bench times the routed block on its OpenRCX extraction, with
@@ -70,6 +74,7 @@ The reference current (400 uA into IREF) must be off while EN is low and at its 
 gate and cascode nodes are clamped to VSS, the mirror is cut and the divider is open. When EN is high and RST_N released, the sequencer
 synchronises EN, asserts bias_en and fast_charge, holds fast_charge for CHARGE cycles of the 32 MHz clock (counts below 4 are taken as 4)
 and asserts READY one cycle after the release. EN low clears everything at once, without the clock. The benches use CHARGE = 8.
+The least count that meets every row at every corner is 4, with READY 0.243 us after EN in the wakeup bench on the extracted core.
 A reference left on while EN is low flows through Rf and the gate clamp and drives the IREF pin to the reference's compliance, so the
 power-down figure holds only with IREF off.
 
@@ -96,6 +101,7 @@ The project needs these tools, which `.ci/run` checks for:
 | `make plot` | redraws doc/lna_core_layout.png from the layout |
 | `make iip3` | runs the two-tone bench on the schematic at tt and writes doc/records/iip3.txt, outside CI (3 min) |
 | `make plots` | runs sparam and noise at tt, ss_hot and ff_hot and draws doc/gain_s11.png, doc/noise_figure.png and doc/two_tone.png from them and from the run of `make iip3`, outside CI |
+| `make wake-events` | wakes the model 1000 times at each process corner across temperature and supply and writes doc/wake_events.rst, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (design/crossings.toml), outside CI |
 
 ## Layout of the repository
@@ -111,5 +117,5 @@ The project needs these tools, which `.ci/run` checks for:
 | hulrx/ | measurements (ngspice output reader, gain, S11, noise figure, S-parameters and mu, windowed tone gain, two-tone intercept, flow reports) and the model of the macro with its bench |
 | design/ | size_lna.py, the sizing script, and the crossing corners |
 | signoff/ | the configurations of the macro and of the drawn core, the macro's locked limits and the pending list |
-| doc/ | design review, design notes, the datasheet's plots and the script that draws them (doc/plots/), and records of runs outside CI (doc/records/) |
+| doc/ | datasheet, design review, design notes, the record of the wake events, the datasheet's plots and the script that draws them (doc/plots/), and records of runs outside CI (doc/records/) |
 | tests/ | pytest cases, with inputs in tests/cases/ and planted faults in tests/faults/ |
