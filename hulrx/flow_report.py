@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from hulrx.errors import MeasurementError
+from hulrx.figures import print_figures
 
 ORFS_FOLDERS = ("sky130hd", "hulrx_seq", "base")
 
@@ -158,14 +159,7 @@ def main(argv=None):
     parser.add_argument("work", help="work folder of flow/run.sh")
     arguments = parser.parse_args(argv)
 
-    try:
-        values = figures(arguments.work)
-    except MeasurementError as error:
-        print(f"hulrx.flow_report: {error}", file=sys.stderr)
-        return 1
-
-    sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in values.items()))
-    return 0
+    return print_figures("hulrx.flow_report", lambda: figures(arguments.work))
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ import numpy as np
 
 from hulrx import constants, measure, model, netlist
 from hulrx.errors import MeasurementError
+from hulrx.figures import print_figures
 from hulrx.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -897,18 +898,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m hulrx.model_bench",
                                      description="Block simulations, the model fitted to them, and the transistors' figures.")
     parser.parse_args(argv)
-    try:
-        figures = bench(corner_from_environment())
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}, not a finite number")
-    except MeasurementError as error:
-        print(f"hulrx.model_bench: {error}", file=sys.stderr)
-        return 1
-
-    # print only once every figure is known, so a failure leaves nothing on stdout
-    sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
-    return 0
+    return print_figures("hulrx.model_bench", lambda: bench(corner_from_environment()))
 
 
 if __name__ == "__main__":

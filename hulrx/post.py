@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ import numpy as np
 
 from hulrx import constants, measure, two_tone
 from hulrx.errors import MeasurementError
+from hulrx.figures import print_figures
 from hulrx.wrdata import read_wrdata
 
 
@@ -164,18 +164,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(COMMANDS))
     arguments = parser.parse_args(argv)
 
-    try:
-        figures = COMMANDS[arguments.bench](run_folder())
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasurementError(f"{name} is {value}, not a finite number")
-    except MeasurementError as error:
-        print(f"hulrx.post {arguments.bench}: {error}", file=sys.stderr)
-        return 1
-
-    # print only once every figure is known, so a failure leaves nothing on stdout
-    sys.stdout.write("".join(f"{name} = {value:.6g}\n" for name, value in figures.items()))
-    return 0
+    return print_figures(f"hulrx.post {arguments.bench}", lambda: COMMANDS[arguments.bench](run_folder()))
 
 
 if __name__ == "__main__":
