@@ -76,15 +76,17 @@ Where a run has been done for the record, its result is in the last column with 
      - With CHARGE = 0, READY rose with the gate at about a quarter of its bias.
      - minor
      - Counts below 4 are taken as 4. The datasheet gives the least count that meets the rows at every corner.
-     - the sequencer's self-checking bench (not built yet, listed in signoff/pending).
-     - the sequencer takes counts below 4 as 4; its self-checking bench is pending.
+     - the sequencer's self-checking bench (every CHARGE from 0 to 15), and the wakeup bench at CHARGE = 4.
+     - logic bench, no failure in 1419 checks (``signoff run signoff/hulrx.toml``). Wakeup at CHARGE = 4 on the extracted core
+       (``signoff sim signoff/hulrx.toml wakeup --at charge=4``, every corner): READY at 0.243 us, gain error at most 0.022 dB (ff_hot),
+       so the least count is 4.
    * - R10
      - Dropping bias_en needed clock edges, so a radio that stops the clock first keeps 4 mA flowing. Reset released with EN high must
        still wake.
      - minor
      - EN low clears the bias asynchronously, and the wake is level-triggered.
-     - the sequencer's self-checking bench (not built yet, listed in signoff/pending).
-     - the sequencer clears its outputs asynchronously on EN low; its self-checking bench is pending.
+     - the sequencer's self-checking bench (EN low with the clock stopped, EN high at the reset release).
+     - logic bench, no failure (``signoff run signoff/hulrx.toml``).
    * - R11
      - mu of at least 1.2 can't hold with near-lossless ports out of band.
      - minor
@@ -95,8 +97,9 @@ Where a run has been done for the record, its result is in the last column with 
      - The sequencer runs in d_cosim and draws no current in ngspice.
      - minor
      - The datasheet adds the flow's power estimate and says so.
-     - the flow bench (not built yet, listed in signoff/pending).
-     - not run yet
+     - the flow bench, which reports the sequencer's power.
+     - 24.8 uW at tt, awake with the clock running (``signoff run signoff/hulrx.toml``, flow bench), given in the datasheet beside the
+       7.91 mW of the transistors.
    * - R13
      - One 200 um instance selects another model bin than a 5 um finger, and copies made with m share one mismatch draw.
      - minor
