@@ -53,7 +53,7 @@ Where a run has been done for the record, its result is in the last column with 
      - serious
      - Stability moves to the second issue and IIP3 to the third. No planted fault is aimed at wakeup.
      - ``.ci/run`` prints the time of each step.
-     - ``.ci/run`` on a clean clone with an empty HOME, 8 cores: install 5 s, build (sequencer and layout) under 1 s, tests 13 s, ``signoff run signoff/hulrx.toml`` 652 s, ``signoff run signoff/lna_core.toml`` 8 s, 678 s in all. One wakeup run takes 6.2 to 7.6 min a corner on one core at the 5 ps step of T1.
+     - ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the model, logic, flow and iip3 benches in: install 4 s, build (sequencer and layout) 1 s, tests 32 s, ``signoff run signoff/hulrx.toml`` 494 s, ``signoff run signoff/lna_core.toml`` 8 s, 539 s in all. One wakeup run takes 6.2 to 7.6 min a corner on one core at the 5 ps step of T1, the flow about 1 min and the iip3 bench about 3 min.
    * - R6
      - Lg sized without Cb resonates near 2.64 GHz.
      - minor
