@@ -462,6 +462,6 @@ The SkyWater SKY130 PDK documentation (device details, 1.8 V NMOS FET) gives the
 - In power-down, S_cc holds the cascode gate at VSS while RFOUT stays at VDD through the tank, so M2 sees VDD from drain to gate, up to
   1.98 V.
 - The mixer quad's gates sit at VDD plus the signal, 1.98 V plus the swing against their bodies at VSS. A -40 dBm tone gives about
-  39 mV of peak swing at RFOUT at tt.
+  39 mV of peak swing at RFOUT at tt, from the 21.74 dB of the sign-off run's sparam bench.
 
 Both exceed the models' range by at most 30 mV plus the signal at 1.98 V. Their effect on the devices' life is not analysed here.

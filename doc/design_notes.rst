@@ -62,7 +62,7 @@ Fix: the sequencer carries a timescale of 1 ns / 1 ps.
 
 **Reset from time zero in Icarus.** With RST_N low from time zero, as a declaration's initial value, the asynchronous clear saw no
 falling edge, and the flops stayed x until the first clock edge, or for good with the clock stopped. Cause: Icarus triggers the clear
-on an edge, where the real flop clears on the level. Fix: the reset test drives RST_N and every other input from x at 2 ns, so that
+on an edge, where the real flop clears on the level (a scratch run of the reset test in Icarus). Fix: the reset test drives RST_N and every other input from x at 2 ns, so that
 the clear sees its edge as it would at power-up.
 
 **Hold binds the routed sequencer.** The setup slack is about 22 ns at both Liberty corners, and the worst paths are hold paths, the
@@ -156,7 +156,8 @@ Model
 -----
 
 **Overlap left out of the operating-point capacitances.** For one 5 um finger at tt the operating-point values gave Cgd = -3 aF and
-Cgg = 3.8 fF, while the finger's terminal admittances gave Cgd = 1.24 fF and Cgg = 6.22 fF. Cause: the operating-point capacitances
+Cgg = 3.8 fF, while the finger's terminal admittances gave Cgd = 1.24 fF and Cgg = 6.22 fF (hand runs of the model bench's block
+deck with signoff's start-up file, extracted core). Cause: the operating-point capacitances
 of the kit's model leave out the overlap and fringe capacitance. Fix: the model bench fits every device group from its ``.ac``
 terminal currents, each terminal driven in turn. design/size_lna.py still takes Cgs from the operating point, so its Ct is short by
 about 100 fF, which accounts for part of the gap between its 0.49 pF of Cex and the 0.35 pF that the extracted core needed. The
@@ -174,8 +175,9 @@ under signoff. This holds for a hand run of any deck.
 
 **Release step read late.** The release transient took the gate's step 1.5 to 2.5 ns after the release, when it had decayed by about
 1.5 %. Fix: the step is referred back to the release through the model's own time constant. A separate transient of the analog macro's
-release gave 0.6605 mV and a time constant near 99 ns at tt, against the bench's 0.661 mV and 99 ns.
+release gave 0.6605 mV and a time constant near 99 ns at tt (hand run, extracted core), against the bench's 0.661 mV and 99 ns
+(``signoff sim signoff/hulrx.toml model --corner tt``).
 
 **Gate move under the tone.** The model's gate move from release to READY is about 25 % below the wakeup bench's (0.48 against 0.65 mV
-at tt). Cause: once S_fc opens, the -40 dBm tone is rectified onto the gate through Rf, about 0.06 mV at tt, which a small-signal model
+at tt, ``signoff sim signoff/hulrx.toml model wakeup``, extracted core). Cause: once S_fc opens, the -40 dBm tone is rectified onto the gate through Rf, about 0.06 mV at tt, which a small-signal model
 can't hold, and the rest is the bench's own averaging windows. Its effect on the gain error at READY is at most 0.005 dB (ff_cold).
