@@ -13,11 +13,17 @@ build/hulrx_seq.vvp: rtl/hulrx_seq.sv
 	mkdir -p build
 	iverilog -g2012 -s hulrx_seq -o $@ $<
 
+# one klayout.db script a drawn block, each writing build/layout/BLOCK.gds
+LAYOUT_SCRIPTS := $(filter-out layout/plot_layout.py,$(wildcard layout/*.py))
+
 layout:
-	$(PYTHON_EXE) layout/lna_core.py
+	set -e; for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) $$script; done
 
 plot: layout
-	$(PYTHON_EXE) layout/plot_lna_core.py doc/lna_core_layout.png
+	set -e; for script in $(LAYOUT_SCRIPTS); do \
+	    cell=$$(basename $$script .py); \
+	    $(PYTHON_EXE) layout/plot_layout.py $$cell doc/$${cell}_layout.png; \
+	done
 
 signoff: build
 	set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
