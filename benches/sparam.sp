@@ -22,9 +22,9 @@ xmixer rfout lo 0 mixer_quad
 
 * operating-point probes, a finger of m1 and one of the m2 replica held at the
 * terminal voltages of the core's own, because the core's device names do not
-* survive extraction
+* survive extraction; every cascode pair has its own m1_drain_nn, all alike
 eprobe_m1_gate probe_m1_gate 0 xdut.xcore.rfg 0 1
-eprobe_m1_drain probe_m1_drain 0 xdut.xcore.m1_drain 0 1
+eprobe_m1_drain probe_m1_drain 0 xdut.xcore.m1_drain_01 0 1
 eprobe_m1_source probe_m1_source 0 xdut.src 0 1
 xprobe_m1 probe_m1_drain probe_m1_gate probe_m1_source 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 eprobe_replica_gate probe_replica_gate 0 xdut.casg 0 1

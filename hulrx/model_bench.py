@@ -164,11 +164,38 @@ def _is_finger(element, gate, channel):
             and element.nets[1] == gate and {element.nets[0], element.nets[2]} == set(channel))
 
 
+# every cascode pair of the stacked strip has its own drain node of m1; the pairs are alike, so the model
+# takes them as one m1_drain, and the decks read the first
+CASCODE_NET = re.compile(r"m1_drain_\d+$")
+CASCODE_PROBE = "m1_drain_01"
+
+
+def _folded(element):
+    nets = tuple("m1_drain" if CASCODE_NET.match(net) else net for net in element.nets)
+    return element if nets == element.nets else replace(element, nets=nets)
+
+
+def drawn_couplings(path):
+    """Extracted wiring, in fF, from the cascode nodes to out and to src, and between the plates of cb and cex."""
+    core = netlist.read_subcircuit(path, "lna_core")
+    totals = {"cascode_out_ff": 0.0, "cascode_src_ff": 0.0, "cb_wiring_ff": 0.0, "cex_wiring_ff": 0.0}
+    pairs = {"cascode_out_ff": {"m1_drain", "out"}, "cascode_src_ff": {"m1_drain", "src"},
+             "cb_wiring_ff": {"in", "rfg"}, "cex_wiring_ff": {"rfg", "src"}}
+    for element in core.elements:
+        if element.kind != "c":
+            continue
+        nets = set(_folded(element).nets)
+        for name, pair in pairs.items():
+            if nets == pair:
+                totals[name] += netlist.spice_number(element.model) * 1e15
+    return totals
+
+
 def read_core(path):
     core = netlist.read_subcircuit(path, "lna_core")
     known = set(SIGNAL_NETS) | set(QUIET_NETS)
     parts = Core(core.ports, [], [], [], [], None, [], [])
-    for element in core.elements:
+    for element in map(_folded, core.elements):
         unknown = [net for net in element.nets if net not in known]
         if unknown:
             raise MeasurementError(f"lna_core: {element.name} is on nets the model does not know: {', '.join(unknown)}")
@@ -211,6 +238,7 @@ def top_level_names(core, analog):
         return analog_ports.get(net, f"xdut.{net}")
 
     names = {port: outer(net) for port, net in zip(core.ports, instance.nets)}
+    names.setdefault("m1_drain", f"xdut.xcore.{CASCODE_PROBE}")
     for net in set(SIGNAL_NETS) | set(QUIET_NETS):
         names.setdefault(net, f"xdut.xcore.{net}")
     return names
@@ -890,6 +918,7 @@ def bench(corner):
         nf_error_db=abs(figures["nf_db"] - transistors["nf_max_db"]),
         s11_error_db=abs(figures["s11_db"] - transistors["s11_max_db"]),
     )
+    figures.update(drawn_couplings(corner.netlist))
     (corner.folder / "model_parameters.json").write_text(json.dumps(parameters_record(measured), indent=1))
     return figures
 

@@ -8,13 +8,6 @@ try:
 except ImportError:
     sys.exit("lna_core.py: the klayout Python module is missing (run with $PYTHON_EXE)")
 
-# mirror group
-MIRROR_FINGERS = 4
-REPLICA_FINGERS = 8
-CUT_FINGERS = 8
-MIRROR_MOST = 4
-REPLICA_MOST = 8
-
 OUTPUT = Path("build/layout/lna_core.gds")
 
 LAYERS = {
@@ -39,6 +32,7 @@ LAYERS = {
     "via3": "via3.drawing",
     "met4": "met4.drawing",
     "capm": "capm.drawing",
+    "li.label": "li1.label",
     "met1.label": "met1.label",
     "met1.pin": "met1.pin",
     "met2.label": "met2.label",
@@ -61,8 +55,6 @@ CUTS = {
 STACK = [("li", "mcon"), ("met1", "via1"), ("met2", "via2"), ("met3", "via3"), ("met4", None)]
 
 SD = 0.29
-GAP_ROWS = 1.5
-RING_Y = -2.6
 
 
 def fail(message):
@@ -219,24 +211,6 @@ class Mos:
         self.canvas.rect("met1", x1, self.bottom_bar()[0], x2, self.top_bar()[1])
 
 
-# one finger with gate, source and drain joined on li
-def dummy(canvas, x, y, width, length):
-    device = Mos(canvas, x, y, 1, width, length, metal=False)
-    for index in (0, 1):
-        middle = device.strip(index)
-        canvas.rect("li", middle - 0.085, device.bottom_bar()[0] + 0.06, middle + 0.085, device.top_bar()[1] - 0.06)
-    return device
-
-
-# cap_mim_m3_1, top plate to met4 through a via3 array; returns the met4 plate
-def mim(canvas, x, y, side, bottom_margin=0.3):
-    canvas.rect("capm", x, y, x + side, y + side)
-    canvas.rect("met3", x - bottom_margin, y - bottom_margin, x + side + bottom_margin, y + side + bottom_margin)
-    canvas.rect("met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
-    canvas.cuts("via3", x + 0.45, y + 0.45, x + side - 0.45, y + side - 0.45)
-    return x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2
-
-
 # straight vertical res_high_po, body from y to y + length; returns the met1 of both heads
 def poly_resistor(canvas, x, y, width, length):
     head = 2.0
@@ -305,151 +279,309 @@ def implants(canvas):
     canvas.shapes["nwell"] = closed(canvas.region("nwell"), 1.27)
 
 
+# cap_mim_m3_1 whose top plate is reached by narrow met4 strips that run on to lead_y, where a met4 bus
+# outside the bottom plate joins them. Magic counts met4 over met3 inside a capacitor as wiring on top of
+# the device, so the strips cover about an eighth of the plate where a full met4 sheet covered all of it.
+def mim(canvas, x, y, side, lead_y, pitch=4.0, margin=0.3):
+    canvas.rect("capm", x, y, x + side, y + side)
+    canvas.rect("met3", x - margin, y - margin, x + side + margin, y + side + margin)
+    count = int((side - 2.0) // pitch) + 1
+    centres = [x + side / 2 + (index - (count - 1) / 2) * pitch for index in range(count)]
+    for centre in centres:
+        canvas.rect("met4", centre - 0.3, min(y + 0.2, lead_y), centre + 0.3, max(y + side - 0.2, lead_y))
+        canvas.cuts("via3", centre - 0.1, y + 0.45, centre + 0.1, y + side - 0.45)
+    return centres
+
+
+# the amplifier strip: m1 and m2 stacked on one diffusion, the reference branch in its middle, and
+# eleven tied-off dummies at each end, so that every active gate lies at least 5 um from a diffusion end
+FINGER_WIDTH = 5.0
+FINGER_LENGTH = 0.15
+PITCH = FINGER_LENGTH + SD
+END_DUMMIES = 11
+HALF_PERIODS = 10
+
+# gate bars, level 0 nearest the diffusion; every finger is contacted at both ends
+LEVELS = {"m1": 0, "m2": 1, "replica": 1, "m3": 2, "dummy": 3, "separator": 3}
+BAR_HEIGHT = 0.33
+LEVEL_STEP = 0.56
+
+# met2 bands over the diffusion that join the contacted strips of a net
+BANDS = {"src": (0.2, 2.3), "out": (2.7, 4.8),
+         "mirror_source": (0.2, 1.45), "m3_drain": (1.75, 3.05), "iref": (3.35, 4.8)}
+
+GUARD_WIDTH = 0.6
+
+
+def strip_sequence():
+    gates, regions = [], ["vss"]
+    for index in range(END_DUMMIES):
+        gates.append("dummy")
+        regions.append("src" if index == END_DUMMIES - 1 else "vss")
+
+    def half():
+        for _ in range(HALF_PERIODS):
+            gates.extend(["m1", "m2", "m2", "m1"])
+            regions.extend(["cascode", "out", "cascode", "src"])
+
+    half()
+    gates.append("separator")
+    regions.append("mirror_source")
+    for _ in range(2):
+        gates.extend(["m3", "replica", "replica", "replica", "replica", "m3"])
+        regions.extend(["m3_drain", "iref", "m3_drain", "iref", "m3_drain", "mirror_source"])
+    gates.append("separator")
+    regions.append("src")
+    half()
+    for _ in range(END_DUMMIES):
+        gates.append("dummy")
+        regions.append("vss")
+
+    count = 0
+    for index, region in enumerate(regions):
+        if region == "cascode":
+            count += 1
+            regions[index] = f"m1_drain_{count:02d}"
+    return gates, regions
+
+
+def region_left(index):
+    return index * PITCH
+
+
+def gate_left(index):
+    return index * PITCH + SD
+
+
+def bar_span(level, top):
+    inner = 0.26 + level * LEVEL_STEP
+    if top:
+        return FINGER_WIDTH + inner, FINGER_WIDTH + inner + BAR_HEIGHT
+    return -inner - BAR_HEIGHT, -inner
+
+
+def bus_span(level, top):
+    low, high = bar_span(level, top)
+    return low - 0.03, high + 0.03
+
+
+def clusters(positions, gap=3.0):
+    groups = [[positions[0]]]
+    for position in positions[1:]:
+        if position - groups[-1][-1] > gap:
+            groups.append([])
+        groups[-1].append(position)
+    return groups
+
+
+def draw_strip(canvas):
+    gates, regions = strip_sequence()
+    end = gate_left(len(gates) - 1) + FINGER_LENGTH + SD
+    canvas.rect("diff", 0.0, 0.0, end, FINGER_WIDTH)
+    canvas.rect("ndiff", 0.0, 0.0, end, FINGER_WIDTH)
+
+    # fingers, each from its bottom bar to its top bar
+    for index, kind in enumerate(gates):
+        level = LEVELS[kind]
+        canvas.rect("poly", gate_left(index), bar_span(level, False)[0], gate_left(index) + FINGER_LENGTH,
+                    bar_span(level, True)[1])
+
+    # one bar for each run of neighbouring gates on the same level, a licon over every finger
+    runs = []
+    for index, kind in enumerate(gates):
+        if runs and LEVELS[gates[runs[-1][-1]]] == LEVELS[kind] and runs[-1][-1] == index - 1:
+            runs[-1].append(index)
+        else:
+            runs.append([index])
+    for run in runs:
+        level = LEVELS[gates[run[0]]]
+        x1, x2 = gate_left(run[0]) - 0.06, gate_left(run[-1]) + FINGER_LENGTH + 0.06
+        middles = [gate_left(index) + FINGER_LENGTH / 2 for index in run]
+        for top in (False, True):
+            y1, y2 = bar_span(level, top)
+            centre = (y1 + y2) / 2
+            canvas.rect("poly", x1, y1, x2, y2)
+            canvas.rect("li", middles[0] - 0.085, centre - 0.165, middles[-1] + 0.085, centre + 0.165)
+            for middle in middles:
+                canvas.rect("licon", middle - 0.085, centre - 0.085, middle + 0.085, centre + 0.085)
+                canvas.rect("mcon", middle - 0.085, centre - 0.085, middle + 0.085, centre + 0.085)
+
+    # one nitride cut over every bar level at each end, since cuts of neighbouring levels lie closer
+    # than npc.2 allows
+    for top in (False, True):
+        low = bar_span(LEVELS["dummy"], top) if not top else bar_span(0, top)
+        high = bar_span(0, top) if not top else bar_span(LEVELS["dummy"], top)
+        canvas.rect("npc", -0.1, low[0] - 0.1, end + 0.1, high[1] + 0.1)
+
+    # contacted strips; dummy strips are tied on li to the dummy gate bars, the others get met1
+    rows = centred(0.14, FINGER_WIDTH - 0.14, *CUTS["licon"])
+    li_low, li_high = rows[0] - 0.08, rows[-1] + 0.25
+    metal_rows = centred(li_low, li_high, *CUTS["mcon"])
+    metal = (metal_rows[0] - 0.06, metal_rows[-1] + 0.23)
+    dummy_li = (bar_span(LEVELS["dummy"], False)[0] + 0.0, bar_span(LEVELS["dummy"], True)[1])
+    columns = {}
+    for index, net in enumerate(regions):
+        middle = region_left(index) + SD / 2
+        # a cascode node gets one contact and a short li pad for its label, and no metal
+        if net.startswith("m1_drain_"):
+            canvas.rect("licon", middle - 0.085, FINGER_WIDTH / 2 - 0.085, middle + 0.085, FINGER_WIDTH / 2 + 0.085)
+            canvas.rect("li", middle - 0.085, FINGER_WIDTH / 2 - 0.205, middle + 0.085, FINGER_WIDTH / 2 + 0.205)
+            canvas.label("li.label", net, middle, FINGER_WIDTH / 2)
+            continue
+        for row in rows:
+            canvas.rect("licon", middle - 0.085, row, middle + 0.085, row + 0.17)
+        if net == "vss":
+            canvas.rect("li", middle - 0.085, dummy_li[0], middle + 0.085, dummy_li[1])
+            for top in (False, True):
+                centre = sum(bar_span(LEVELS["dummy"], top)) / 2
+                canvas.rect("li", middle - PITCH / 2, centre - 0.165, middle + PITCH / 2, centre + 0.165)
+            continue
+        canvas.rect("li", middle - 0.085, li_low, middle + 0.085, li_high)
+        for row in metal_rows:
+            canvas.rect("mcon", middle - 0.085, row, middle + 0.085, row + 0.17)
+        canvas.rect("met1", middle - 0.13, metal[0], middle + 0.13, metal[1])
+        columns.setdefault(net, []).append(middle)
+
+    # met2 bands with their via1 columns, one band for each group of strips
+    bands = {}
+    for net, (low, high) in BANDS.items():
+        for group in clusters(columns[net]):
+            for middle in group:
+                canvas.cuts("via1", middle - 0.075, low + 0.1, middle + 0.075, high - 0.1)
+            band = (group[0] - 0.13, low, group[-1] + 0.13, high)
+            canvas.rect("met2", *band)
+            bands.setdefault(net, []).append(band)
+    return gates, regions, end, columns, bands
+
+
 def draw(canvas):
-    width, length = 5.0, 0.15
+    gates, regions, end, columns, bands = draw_strip(canvas)
+    ref_middle = columns["mirror_source"][1]
 
-    # m1 and m2, cascode stack sharing the m1_drain band
-    m1 = Mos(canvas, 0.0, 0.0, 40, width, length)
-    m2_y = width + GAP_ROWS
-    m2 = Mos(canvas, 0.0, m2_y, 40, width, length)
+    # spines beyond the strip ends: rfg at both ends, then iref and casg on the right
+    rfg_left = (-1.1, -0.5)
+    rfg_right = (end + 0.5, end + 1.1)
+    iref_spine = (end + 1.5, end + 2.1)
+    casg_spine = (end + 2.5, end + 3.1)
+    guard = (-2.3, -3.2, casg_spine[1] + 0.3 + GUARD_WIDTH, FINGER_WIDTH + 3.2)
+    rfg_bus = (9.4, 10.6)
 
-    source_band = m1.band(m1.even(), 0.0, 0.5)
-    m1.vias(m1.odd(), 0.5, 1.0)
-    m2.vias(m2.even(), 0.0, 0.5)
-    drain_low = m1.vias(m1.odd(), 0.5, 1.0)[0]
-    drain_high = m2.vias(m2.even(), 0.0, 0.5)[1]
-    canvas.rect("met2", m1.left, drain_low, m1.right, drain_high)
-    canvas.label("met2.label", "m1_drain", (m1.left + m1.right) / 2, (drain_low + drain_high) / 2)
-    out_band = m2.band(m2.odd(), 0.5, 1.0)
+    # gate buses on met1, bottom and top
+    b_start = gate_left(gates.index("m2")) - 0.3
+    c_start = gate_left(gates.index("m3")) - 0.3
+    for top in (False, True):
+        low, high = bus_span(0, top)
+        canvas.rect("met1", rfg_left[0] - 0.1, low, rfg_right[1] + 0.1, high)
+        low, high = bus_span(1, top)
+        canvas.rect("met1", b_start, low, casg_spine[1] + 0.1, high)
+        low, high = bus_span(2, top)
+        canvas.rect("met1", c_start, low, iref_spine[1] + 0.1, high)
+        low, high = bus_span(3, top)
+        if top:
+            canvas.rect("met1", guard[0], low, guard[2], guard[3] - GUARD_WIDTH)
+        else:
+            canvas.rect("met1", guard[0], guard[1] + GUARD_WIDTH, guard[2], high)
+    canvas.label("met1.label", "rfg", rfg_left[1] + 1.0, sum(bus_span(0, False)) / 2)
 
-    # rfg ring of m1, fed from the left, with the lower bar widened where there is room
-    m1.gate_side(-1.9, -0.3)
-    canvas.rect("met1", -1.9, m1.bottom_bar()[1] - 0.95, m1.right, m1.bottom_bar()[1])
-    canvas.label("met1.label", "rfg", -1.1, 1.0)
+    # spines on met2, with via1 where they meet their buses
+    for (x1, x2), level in ((rfg_left, 0), (rfg_right, 0), (iref_spine, 2), (casg_spine, 1)):
+        bottom, top = bus_span(level, False), bus_span(level, True)
+        high = rfg_bus[1] if level == 0 else top[1]
+        canvas.rect("met2", x1, bottom[0], x2, high)
+        for span in (bottom, top):
+            canvas.cuts("via1", x1 + 0.1, span[0] + 0.06, x2 - 0.1, span[1] - 0.06)
+    for x1, x2 in (rfg_left, rfg_right):
+        stack(canvas, "met2", "met4", x1, rfg_bus[0], x2, rfg_bus[1])
 
-    # casg ring of m2, fed from the right
-    m2.gate_side(m2.right + 0.16, m2.right + 0.56)
-
-    # wide straps on met3: src from cex, out at the top of m2
-    canvas.rect("met3", m1.left - 3.3, source_band[0], m1.right, source_band[1])
-    canvas.cuts("via2", m1.left + 0.1, source_band[0] + 0.085, m1.right - 0.1, source_band[1] - 0.085)
-    canvas.rect("met3", m2.left, out_band[0], m2.right, out_band[1])
-    canvas.cuts("via2", m2.left + 0.1, out_band[0] + 0.085, m2.right - 0.1, out_band[1] - 0.085)
-    canvas.label("met3.label", "src", m1.left + 5.0, (source_band[0] + source_band[1]) / 2,
-                 pin=(m1.left + 4.0, source_band[0], m1.left + 6.0, source_band[1]))
-    canvas.label("met3.label", "out", m2.left + 5.0, (out_band[0] + out_band[1]) / 2,
-                 pin=(m2.left + 4.0, out_band[0], m2.left + 6.0, out_band[1]))
-
-    # cex beside m1, its bottom plate on src and its top plate on rfg
+    # met3 straps over the diffusion, src in the lower half and out in the upper half
     cex_side = 13.0
-    cex_x = -3.5 - cex_side
-    plates_x = -19.0
-    cex_top = mim(canvas, cex_x, -0.6, cex_side)
-    stack(canvas, "met1", "met4", -1.8, 3.0, -0.6, 5.0)
-    canvas.rect("met4", cex_top[2] - 1.0, 3.0, -0.6, 5.0)
+    cex_x, cex_y = -4.0 - cex_side, -4.3
+    for net in ("src", "out"):
+        for x1, y1, x2, y2 in bands[net]:
+            canvas.cuts("via2", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+        low, high = BANDS[net]
+        first = cex_x + cex_side if net == "src" else bands[net][0][0]
+        canvas.rect("met3", first, low, bands[net][-1][2], high)
+    canvas.label("met3.label", "src", -3.0, 1.25, pin=(-3.5, 0.2, -2.5, 2.3))
+    out_pin = bands["out"][0][0] + 1.0
+    canvas.label("met3.label", "out", out_pin + 0.5, 3.75, pin=(out_pin, 2.7, out_pin + 1.0, 4.8))
 
-    # cb, two plates on one met3 bottom plate (in)
+    # reference branch: m3_drain stays in the strip, iref rises to the top iref bus
+    canvas.label("met2.label", "m3_drain", bands["m3_drain"][0][0] + 0.3, 2.4)
+    iref_top = bus_span(2, True)
+    canvas.rect("met2", ref_middle - 0.3, BANDS["iref"][0], ref_middle + 0.3, iref_top[1])
+    canvas.cuts("via1", ref_middle - 0.2, iref_top[0] + 0.06, ref_middle + 0.2, iref_top[1] - 0.06)
+
+    # guard ring round the strip and its spines
+    tap_ring(canvas, *guard, width=GUARD_WIDTH)
+
+    # cex beside the strip, its bottom plate on the src strap and its top plate on the rfg bus
+    mim(canvas, cex_x, cex_y, cex_side, lead_y=rfg_bus[1], pitch=6.0)
+
+    # cb above, two plates on one bottom plate (in), their strips down to the rfg bus
     cb_side = 31.5
-    cb_y = 17.0
-    cb1_top = mim(canvas, plates_x, cb_y, cb_side)
-    cb2_x = plates_x + cb_side + 2.0
-    cb2_top = mim(canvas, cb2_x, cb_y, cb_side)
-    canvas.rect("met3", plates_x, cb_y, cb2_x + cb_side, cb_y + cb_side)
-    canvas.rect("met4", cb1_top[2] - 1.0, cb_y + 4.0, cb2_top[0] + 1.0, cb_y + cb_side - 4.0)
-    canvas.rect("met4", cex_top[0], cex_top[3] - 1.0, cex_top[0] + 5.0, cb1_top[1] + 1.0)
-    canvas.label("met3.label", "in", plates_x - 0.1, cb_y + cb_side / 2,
-                 pin=(plates_x - 0.3, cb_y + 10.0, plates_x + 0.5, cb_y + 12.0))
-    canvas.label("met4.label", "rfg", cex_top[0] + 2.5, cex_top[3] + 1.0)
+    cb_y = 12.2
+    cb1_x = cex_x
+    cb2_x = cb1_x + cb_side + 2.0
+    mim(canvas, cb1_x, cb_y, cb_side, lead_y=rfg_bus[0], pitch=10.0)
+    cb2_strips = mim(canvas, cb2_x, cb_y, cb_side, lead_y=rfg_bus[0], pitch=10.0)
+    canvas.rect("met3", cb1_x, cb_y, cb2_x + cb_side, cb_y + cb_side)
+    canvas.label("met3.label", "in", cb1_x - 0.1, cb_y + cb_side / 2,
+                 pin=(cb1_x - 0.3, cb_y + 10.0, cb1_x + 0.5, cb_y + 12.0))
 
-    # mirror group beside m1: dummy, m3, dummy, with the replica above m3
-    # the iref column and all to its right sit where the largest group still fits,
-    # so that the finger counts can change without moving the rest
-    if not (1 <= MIRROR_FINGERS <= MIRROR_MOST and 1 <= REPLICA_FINGERS <= REPLICA_MOST):
-        fail(f"the mirror group holds up to {MIRROR_MOST} and {REPLICA_MOST} fingers")
-    group_x = m1.right + 1.1
-    dummy_left = dummy(canvas, group_x, 0.0, width, length)
-    m3 = Mos(canvas, dummy_left.right + 0.5, 0.0, MIRROR_FINGERS, width, length)
-    dummy_right = dummy(canvas, m3.right + 0.5, 0.0, width, length)
-    replica = Mos(canvas, m3.left, m2_y, REPLICA_FINGERS, width, length)
-    widest = max(MIRROR_MOST * (length + SD) + SD + 1.0 + 2 * (length + 2 * SD),
-                 m3.left - group_x + REPLICA_MOST * (length + SD) + SD)
-    iref_x = group_x + widest + 0.4
-
-    # dummies tied to the ring on li
-    for device in (dummy_left, dummy_right):
-        middle = device.strip(0)
-        canvas.rect("li", middle - 0.085, -2.3, middle + 0.085, 0.2)
-
-    # m3 drain up to the replica source, m3 source out to s_cut
-    m3_drain_low = m3.vias(m3.odd(), 0.5, 1.0)[0]
-    m3_drain_high = replica.vias(replica.even(), 0.0, 0.5)[1]
-    canvas.rect("met2", m3.left, m3_drain_low, max(m3.right, replica.right), m3_drain_high)
-    canvas.label("met2.label", "m3_drain", m3.left + 0.3, (m3_drain_low + m3_drain_high) / 2)
-    mirror_band = m3.band(m3.even(), 0.0, 0.5)
-
-    # m3 gate (iref) ring, closed on the right beyond the group
-    m3.gate_side(iref_x, iref_x + 0.4)
-    canvas.rect("met1", iref_x, m3.bottom_bar()[0], iref_x + 0.4, m3.top_bar()[1])
-
-    # replica drain on iref, its gate on the casg bars of m2
-    replica_band = replica.band(replica.odd(), 0.5, 1.0, extra_right=iref_x + 0.4 - replica.right)
-    for bar in (replica.bottom_bar(), replica.top_bar()):
-        canvas.rect("met1", m2.right, bar[0], replica.right, bar[1])
-    stack(canvas, "met1", "met2", iref_x, m3.top_bar()[1] - 0.4, iref_x + 0.4, m3.top_bar()[1])
-    canvas.rect("met2", iref_x, m3.top_bar()[1] - 0.4, iref_x + 0.4, replica_band[1])
-
-    # s_cut in 5 um fingers, sources outermost on vss, drains on mirror_source
-    cut_x = iref_x + 1.4
-    s_cut = Mos(canvas, cut_x, 0.0, CUT_FINGERS, width, length)
+    # s_cut under the reference branch, sources outermost on vss, drains on mirror_source
+    cut_fingers = 8
+    cut_width = cut_fingers * FINGER_LENGTH + (cut_fingers + 1) * SD
+    s_cut = Mos(canvas, ref_middle - cut_width / 2, -9.9, cut_fingers, FINGER_WIDTH, FINGER_LENGTH)
     cut_source = s_cut.band(s_cut.even(), 0.0, 0.5)
-    cut_drain = s_cut.vias(s_cut.odd(), 0.5, 1.0)
-    jog = cut_x - 0.7
-    canvas.rect("met2", m3.left, mirror_band[0], jog + 0.4, mirror_band[1])
-    canvas.rect("met2", jog, mirror_band[0], jog + 0.4, cut_drain[1])
-    canvas.rect("met2", jog, cut_drain[0], s_cut.strip(CUT_FINGERS - 1) + 0.13, cut_drain[1])
-    canvas.label("met2.label", "mirror_source", jog + 0.2, (mirror_band[0] + cut_drain[1]) / 2)
+    cut_drain = s_cut.band(s_cut.odd(), 0.5, 1.0)
+    canvas.rect("met2", ref_middle - 0.3, cut_drain[0], ref_middle + 0.3, BANDS["mirror_source"][1])
+    canvas.label("met2.label", "mirror_source", ref_middle, -3.8)
     s_cut.gate_side(s_cut.right + 0.3, s_cut.right + 0.7)
-    canvas.label("met1.label", "bias_en", s_cut.right + 0.5, width / 2,
-                 pin=(s_cut.right + 0.3, 1.0, s_cut.right + 0.7, 2.0))
+    canvas.label("met1.label", "bias_en", s_cut.right + 0.5, -7.4,
+                 pin=(s_cut.right + 0.3, -7.9, s_cut.right + 0.7, -6.9))
+    ring_y = s_cut.bottom_bar()[0] - 1.4
     for index in s_cut.even():
         middle = s_cut.strip(index)
-        canvas.rect("met2", middle - 0.13, RING_Y + 0.05, middle + 0.13, cut_source[1])
-        canvas.cuts("via1", middle - 0.075, RING_Y + 0.1, middle + 0.075, RING_Y + 0.5)
+        canvas.rect("met2", middle - 0.13, ring_y + 0.05, middle + 0.13, cut_source[1])
+        canvas.cuts("via1", middle - 0.075, ring_y + 0.1, middle + 0.075, ring_y + 0.5)
 
-    # power-down clamps, s_cc above s_gc with one bias_en_b column
-    clamp_x = s_cut.right + 2.0
-    s_gc = Mos(canvas, clamp_x, 3.0, 1, 1.0, length)
-    s_cc = Mos(canvas, clamp_x, m2_y + 1.0, 1, 1.0, length)
-    s_gc.gate_side(clamp_x - 0.7, clamp_x - 0.3)
-    s_cc.gate_side(clamp_x - 0.7, clamp_x - 0.3)
-    canvas.rect("met1", clamp_x - 0.7, s_gc.bottom_bar()[0], clamp_x - 0.3, s_cc.top_bar()[1])
-    canvas.label("met1.label", "bias_en_b", clamp_x - 0.5, m2_y, pin=(clamp_x - 0.7, 5.0, clamp_x - 0.3, 6.0))
-    clamp_source = s_gc.strip(0)
-    s_gc.vias([0], 0.0, 1.0)
-    s_cc.vias([0], 0.0, 1.0)
-    canvas.rect("met2", clamp_source - 0.13, RING_Y + 0.05, clamp_source + 0.13, s_cc.top - 0.12)
-    canvas.cuts("via1", clamp_source - 0.075, RING_Y + 0.1, clamp_source + 0.075, RING_Y + 0.5)
+    # power-down clamps beside the guard ring, s_cc low on casg and s_gc high on rfg
+    clamp_x = guard[2] + 1.5
+    s_cc = Mos(canvas, clamp_x, 0.5, 1, 1.0, FINGER_LENGTH)
+    s_gc = Mos(canvas, clamp_x, 4.0, 1, 1.0, FINGER_LENGTH)
+    gate_column = (s_cc.right + 0.3, s_cc.right + 0.7)
+    s_cc.gate_side(*gate_column)
+    s_gc.gate_side(*gate_column)
+    canvas.rect("met1", gate_column[0], s_cc.bottom_bar()[0], gate_column[1], s_gc.top_bar()[1])
+    canvas.label("met1.label", "bias_en_b", sum(gate_column) / 2, 3.0, pin=(gate_column[0], 2.5, gate_column[1], 3.5))
 
-    # s_cc drain up to the casg bar, drawn on past the replica
-    clamp_drain = s_cc.strip(1)
+    # clamp sources down to the outer ring
+    clamp_source = s_cc.strip(1)
     s_cc.vias([1], 0.0, 1.0)
-    casg_bar = replica.top_bar()
-    canvas.rect("met1", replica.right, casg_bar[0], clamp_drain + 0.2, casg_bar[1])
-    canvas.rect("met2", clamp_drain - 0.13, s_cc.y + 0.12, clamp_drain + 0.13, casg_bar[1])
-    canvas.rect("met2", clamp_drain - 0.2, casg_bar[0], clamp_drain + 0.2, casg_bar[1])
-    canvas.cuts("via1", clamp_drain - 0.075, casg_bar[0] + 0.05, clamp_drain + 0.075, casg_bar[1] - 0.05)
-    canvas.label("met1.label", "casg", m2.right + 0.36, m2_y + width / 2,
-                 pin=(m2.right + 0.16, m2_y + 1.0, m2.right + 0.56, m2_y + 2.0))
-
-    # s_gc drain to the rfg spine
-    gc_drain = s_gc.strip(1)
     s_gc.vias([1], 0.0, 1.0)
-    spine_low = s_gc.y + 0.12
-    canvas.rect("met2", gc_drain - 0.13, spine_low, gc_drain + 1.1, s_gc.top - 0.12)
-    stack(canvas, "met2", "met4", gc_drain + 0.4, spine_low, gc_drain + 1.1, s_gc.top - 0.12)
+    canvas.rect("met2", clamp_source - 0.13, ring_y + 0.05, clamp_source + 0.13, s_gc.top - 0.12)
+    canvas.cuts("via1", clamp_source - 0.075, ring_y + 0.1, clamp_source + 0.075, ring_y + 0.5)
+
+    # casg from its spine through the guard ring to s_cc
+    casg_line = (2.2, 2.8)
+    clamp_drain = s_cc.strip(0)
+    s_cc.vias([0], 0.0, 1.0)
+    canvas.rect("met2", casg_spine[0], casg_line[0], clamp_drain + 0.13, casg_line[1])
+    canvas.rect("met2", clamp_drain - 0.13, s_cc.y + 0.12, clamp_drain + 0.13, casg_line[1])
+    canvas.label("met2.label", "casg", casg_spine[1] + 1.0, sum(casg_line) / 2,
+                 pin=(casg_spine[1] + 0.6, casg_line[0], casg_spine[1] + 1.4, casg_line[1]))
+
+    # s_gc drain out to the left and up to the rfg bus
+    gc_drain = s_gc.strip(0)
+    s_gc.vias([0], 0.0, 1.0)
+    gc_low = s_gc.y + 0.12
+    canvas.rect("met2", gc_drain - 1.2, gc_low, gc_drain + 0.13, s_gc.top - 0.12)
+    stack(canvas, "met2", "met4", gc_drain - 1.2, gc_low, gc_drain - 0.5, s_gc.top - 0.12)
+    canvas.rect("met4", gc_drain - 1.2, gc_low, gc_drain - 0.5, rfg_bus[1])
 
     # fast-charge switch: lvt nfet, and lvt pfet in its own well
-    n_x = clamp_x + 3.0
+    n_x = clamp_x + 3.2
     switch_n = Mos(canvas, n_x, 0.5, 2, 4.0, 0.15, lvt=True)
     p_x = n_x + 3.0
     switch_p = Mos(canvas, p_x, 0.0, 4, 6.0, 0.35, kind="p", lvt=True)
@@ -463,51 +595,49 @@ def draw(canvas):
     tap_box(canvas, "n", tap_x, 0.5, tap_x + 0.4, 5.5)
     canvas.label("met1.label", "vdd", tap_x + 0.2, 3.0, pin=(tap_x, 2.5, tap_x + 0.4, 3.5))
 
-    # switch drains on iref (lower halves), sources on rfg (upper halves)
-    n_iref = switch_n.band(switch_n.odd(), 0.0, 0.5)
-    p_iref = switch_p.band(switch_p.odd(), 0.0, 0.5)
-    n_rfg = switch_n.band(switch_n.even(), 0.5, 1.0)
-    p_rfg = switch_p.band(switch_p.even(), 0.5, 1.0)
+    # switch outer strips on iref (lower halves), so that the pfet's larger outer p+ is on the quiet
+    # node; inner strips on rfg (upper halves)
+    n_iref = switch_n.band(switch_n.even(), 0.0, 0.5)
+    p_iref = switch_p.band(switch_p.even(), 0.0, 0.5)
+    n_rfg = switch_n.band(switch_n.odd(), 0.5, 1.0)
+    p_rfg = switch_p.band(switch_p.odd(), 0.5, 1.0)
     between = (switch_n.right + 0.3, p_x - 0.3)
     canvas.rect("met2", switch_n.left, n_iref[0], switch_p.right, n_iref[1])
     canvas.rect("met2", switch_n.left, p_rfg[0], switch_p.right, n_rfg[1])
-    canvas.cuts("via2", between[0] + 0.1, n_iref[0] + 0.1, between[1] - 0.1, n_iref[1] - 0.1)
     stack(canvas, "met2", "met4", between[0], p_rfg[0], between[1], n_rfg[1])
+    canvas.rect("met4", between[0], p_rfg[0], between[1], rfg_bus[1])
+    canvas.rect("met4", cex_x, rfg_bus[0], between[1], rfg_bus[1])
 
-    # rfg spine on met4 from cb2 down to the clamp and the switch
-    canvas.rect("met4", gc_drain + 0.4, spine_low, between[1], spine_low + 0.8)
-    canvas.rect("met4", between[0], spine_low, between[1], cb_y + 1.0)
+    # iref on met3 from its spine past the clamps to the switch and rf
+    iref_line = (n_iref[0], n_iref[1])
+    canvas.cuts("via2", iref_spine[0] + 0.1, iref_line[0] + 0.1, iref_spine[1] - 0.1, iref_line[1] - 0.1)
+    canvas.cuts("via2", between[0] + 0.1, iref_line[0] + 0.1, between[1] - 0.1, iref_line[1] - 0.1)
 
-    # iref on met3, from the mirror column to the switch and rf
-    bus = (n_iref[0], n_iref[1])
-    stack(canvas, "met1", "met3", iref_x, 3.0, iref_x + 0.4, 4.5)
-    canvas.rect("met3", iref_x - 0.1, bus[0], iref_x + 0.5, 4.5)
-
-    # rf, straight res_high_po beside cb2
-    rf_x = cb2_x + cb_side + 1.5
+    # rf, straight res_high_po, iref at its foot and rfg at its head over cb2
+    rf_x = tap_x + 2.0
     heads = poly_resistor(canvas, rf_x, 2.0, 0.69, 41.3)
     bottom, top = heads
-    canvas.rect("met3", iref_x - 0.1, bus[0], bottom[2], bus[1])
-    stack(canvas, "met1", "met3", bottom[0], bus[0], bottom[2], bus[1])
-    canvas.label("met3.label", "iref", iref_x + 3.0, (bus[0] + bus[1]) / 2,
-                 pin=(iref_x + 2.5, bus[0], iref_x + 3.5, bus[1]))
+    canvas.rect("met3", iref_spine[0], iref_line[0], bottom[2], iref_line[1])
+    stack(canvas, "met1", "met3", bottom[0], iref_line[0], bottom[2], iref_line[1])
+    canvas.label("met3.label", "iref", between[1] + 2.0, sum(iref_line) / 2,
+                 pin=(between[1] + 1.5, iref_line[0], between[1] + 2.5, iref_line[1]))
     stack(canvas, "met1", "met4", top[0], top[1] + 0.3, top[2], top[3] - 0.3)
-    canvas.rect("met4", cb2_top[2] - 1.0, top[1] + 0.3, top[2], top[3] - 0.3)
-
-    # p tap between the m2 row and cb, for the latch-up distance
-    tap_box(canvas, "p", -1.9, m2.top_bar()[1] + 0.6, tap_x, m2.top_bar()[1] + 1.0, metal=False)
+    head_y = (top[1] + 0.3, top[3] - 0.3)
+    canvas.rect("met4", cb2_strips[-1] - 0.3, cb_y + cb_side - 1.0, cb2_strips[-1] + 0.3, head_y[1])
+    canvas.rect("met4", cb2_strips[-1] - 0.3, head_y[0], top[2], head_y[1])
+    return ring_y
 
 
 def main():
     layers = kit_layers()
     canvas = Canvas()
-    draw(canvas)
+    ring_y = draw(canvas)
     box = db.Region()
     for name in ("diff", "poly", "met1", "met2", "met3", "met4"):
         box += canvas.region(name)
     bounds = box.bbox()
     margin = 1.4
-    ring = (bounds.left / 1000 - margin, RING_Y, bounds.right / 1000 + margin, bounds.top / 1000 + margin)
+    ring = (bounds.left / 1000 - margin, ring_y, bounds.right / 1000 + margin, bounds.top / 1000 + margin)
     tap_ring(canvas, *ring)
     canvas.label("met1.label", "vss", ring[0] + 0.3, ring[1] + 0.3,
                  pin=(ring[0], ring[1], ring[0] + 2.0, ring[1] + 0.6))

@@ -33,7 +33,7 @@ def main():
     view.set_config("text-visible", "true")
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
     height = max(200, round(WIDTH * box.height() / box.width() * 1.04))
     picture.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(picture), WIDTH, height)
