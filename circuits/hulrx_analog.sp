@@ -21,7 +21,7 @@ xcore gate_input src casg rfout iref bias_en bias_en_b fast_charge fast_charge_b
 * 1.12 nh, where the real part at the source plane is near 50 ohm with the pad
 * and the extracted core; omega_t ls = 50 ohm alone gives 0.71 nh and an s11
 * of -10 db
-xls src vss coil l=1.12n q=8
+xls src vss coil l=1.3n q=8
 
 xcascode_bias casg bias_en_b vdd vss cascode_bias
 xtank rfout vdd vss tank

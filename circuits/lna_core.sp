@@ -10,7 +10,7 @@ xcb2 rfg in sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * add between rfg and src; set on the extracted core, where with lg and ls
 * retuned it lowers the noise figure at ss_hot by 0.8 db against the 0.49 pf
 * of the equations
-xcex rfg src sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+xcex rfg src sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * m1 and m2, 40 cascode pairs of 5/0.15 fingers, each pair on one diffusion
 * with its own uncontacted m1_drain_nn between the two gates

@@ -493,8 +493,33 @@ def draw(canvas):
     for x1, x2 in (rfg_left, rfg_right):
         stack(canvas, "met2", "met4", x1, rfg_bus[0], x2, rfg_bus[1])
 
+    # the gate buses strapped on met4, with a via stack every 2.2 um away from the reference
+    # branch's own met2, so that the 53 um buses add little to the gate resistance
+    straps = {}
+    for top in (False, True):
+        low, high = bus_span(0, top)
+        pad = (low - 0.11, high + 0.1) if not top else (low - 0.1, high + 0.11)
+        straps[top] = pad
+        canvas.rect("met4", rfg_left[0], pad[0], rfg_right[1], pad[1])
+        x = 0.4
+        while x < end - 0.4:
+            if abs(x + 0.3 - ref_middle) > 1.0:
+                canvas.cuts("via1", x + 0.1, low + 0.06, x + 0.5, high - 0.06)
+                canvas.rect("met2", x, pad[0], x + 0.6, pad[1])
+                canvas.cuts("via2", x + 0.1, pad[0] + 0.1, x + 0.5, pad[1] - 0.1)
+                canvas.rect("met3", x, pad[0], x + 0.6, pad[1])
+                canvas.cuts("via3", x + 0.1, pad[0] + 0.1, x + 0.5, pad[1] - 0.1)
+            x += 2.2
+
+    # spines doubled on met4, and met4 risers from the top strap to the bus above the guard ring
+    for x1, x2 in (rfg_left, rfg_right):
+        canvas.rect("met4", x1, straps[False][0], x2, rfg_bus[1])
+    for index in range(1, 6):
+        x = index * end / 6
+        canvas.rect("met4", x - 0.3, straps[True][0], x + 0.3, rfg_bus[1])
+
     # met3 straps over the diffusion, src in the lower half and out in the upper half
-    cex_side = 13.0
+    cex_side = 9.0
     cex_x, cex_y = -4.0 - cex_side, -4.3
     for net in ("src", "out"):
         for x1, y1, x2, y2 in bands[net]:
