@@ -1,4 +1,4 @@
-hulrx two-port stability from the source plane to rfout, 0.1 to 10 GHz
+hulrx two-port stability from the source plane to rfout, 0.1 to 40 GHz
 .include ../circuits/hulrx_analog.sp
 .include mixer_quad.sp
 .include rf_source.sp
@@ -28,14 +28,14 @@ xmixer rfout lo 0 mixer_quad
 set wr_vecnames
 set wr_singlescale
 
-* 5 mhz steps, port 1 driven
-ac lin 1981 0.1g 10g
+* 5 mhz steps to 40 ghz, port 1 driven
+ac lin 7981 0.1g 40g
 wrdata stability_port1.dat v(plane) v(rfout)
 
 * port 2 driven, port 1 left as its 50 ohm termination
 alter vport1 acmag=0
 alter vport2 acmag=1
-ac lin 1981 0.1g 10g
+ac lin 7981 0.1g 40g
 wrdata stability_port2.dat v(plane) v(rfout)
 .endc
 

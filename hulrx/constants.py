@@ -44,8 +44,10 @@ INOISE = "inoise_spectrum"
 EN = "v(en)"
 READY = "v(ready)"
 
-# two-port stability, over the whole sweep of the bench
+# two-port stability: the locked figure over 0.1 to 10 GHz, and the wide one
+# over the bench's whole sweep
 STABILITY_BAND = (0.1e9, 10e9)
+STABILITY_WIDE_BAND = (0.1e9, 40e9)
 STABILITY_PORT1_FILE = "stability_port1.dat"
 STABILITY_PORT2_FILE = "stability_port2.dat"
 

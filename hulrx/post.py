@@ -103,7 +103,8 @@ def stability(folder):
     measure.check_driven(frequency, s)
     mu = measure.edwards_sinsky_mu(s)
     mu_min, where = measure.worst_in_band(frequency, mu, band=constants.STABILITY_BAND, worst="min")
-    return {"mu_min": mu_min, "mu_min_ghz": where / 1e9}
+    mu_min_wide, where_wide = measure.worst_in_band(frequency, mu, band=constants.STABILITY_WIDE_BAND, worst="min")
+    return {"mu_min": mu_min, "mu_min_ghz": where / 1e9, "mu_min_wide": mu_min_wide, "mu_min_wide_ghz": where_wide / 1e9}
 
 
 def tone_gain(folder):

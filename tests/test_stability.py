@@ -7,7 +7,7 @@ from conftest import CASES, post_failed, post_figures, run_post, write_wrdata
 from hulrx import constants, measure, read_wrdata
 from hulrx.errors import MeasurementError
 
-FREQUENCY = np.linspace(0.1e9, 10e9, 100)
+FREQUENCY = np.linspace(0.1e9, 40e9, 400)
 
 # The case two_port_gm.sp has R1 = 100 ohm from port 1 to ground, Rf = 500 ohm
 # across, R2 = 200 ohm from port 2 to ground and 20 mS from port 1 into port 2.
@@ -26,11 +26,13 @@ def _port_runs(s, emf=constants.AC_EMF):
     return port1, port2
 
 
-def _peaked(reverse=0.1):
+def _peaked(reverse=0.1, wide_peak=0.0):
     # S11 = 0 gives mu = 1 / (|S22| + |S12 S21|), with |S21| peaking at 4 on 3 GHz
+    # and at wide_peak on 26 GHz
     s = np.zeros((len(FREQUENCY), 2, 2), dtype=complex)
     s[:, 1, 1] = 0.3
-    s[:, 1, 0] = 4.0 * np.exp(-(((FREQUENCY - 3e9) / 1e9) ** 2)) * np.exp(-1j * FREQUENCY / 1e9)
+    gain = 4.0 * np.exp(-(((FREQUENCY - 3e9) / 1e9) ** 2)) + wide_peak * np.exp(-(((FREQUENCY - 26e9) / 1e9) ** 2))
+    s[:, 1, 0] = gain * np.exp(-1j * FREQUENCY / 1e9)
     s[:, 0, 1] = reverse * np.exp(0.5j)
     return s
 
@@ -58,15 +60,39 @@ def test_simulated_two_port(ngspice):
     figures = post_figures(run_post("stability", folder))
     assert figures["mu_min"] == pytest.approx(CASE_MU, rel=1e-5)
     assert 0.1 <= figures["mu_min_ghz"] <= 10.0
+    assert figures["mu_min_wide"] == pytest.approx(CASE_MU, rel=1e-5)
+    assert 0.1 <= figures["mu_min_wide_ghz"] <= 40.0
 
 
 def test_stability_figures(tmp_path):
     _write(tmp_path, *_port_runs(_peaked()))
     figures = post_figures(run_post("stability", tmp_path))
 
-    assert list(figures) == ["mu_min", "mu_min_ghz"]
+    assert list(figures) == ["mu_min", "mu_min_ghz", "mu_min_wide", "mu_min_wide_ghz"]
     assert figures["mu_min"] == pytest.approx(1.0 / 0.7, rel=1e-5)
     assert figures["mu_min_ghz"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["mu_min_wide"] == pytest.approx(1.0 / 0.7, rel=1e-5)
+    assert figures["mu_min_wide_ghz"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_wide_minimum_above_10_ghz(tmp_path):
+    # |S21| of 6 at 26 GHz gives mu 1 / 0.9, below the 1 / 0.7 at 3 GHz
+    _write(tmp_path, *_port_runs(_peaked(wide_peak=6.0)))
+    figures = post_figures(run_post("stability", tmp_path))
+
+    assert figures["mu_min"] == pytest.approx(1.0 / 0.7, rel=1e-5)
+    assert figures["mu_min_ghz"] == pytest.approx(3.0, abs=1e-6)
+    assert figures["mu_min_wide"] == pytest.approx(1.0 / 0.9, rel=1e-5)
+    assert figures["mu_min_wide_ghz"] == pytest.approx(26.0, abs=1e-6)
+
+
+def test_wide_minimum_below_10_ghz(tmp_path):
+    # |S21| of 2 at 26 GHz gives mu 1 / 0.5, above the 1 / 0.7 at 3 GHz
+    _write(tmp_path, *_port_runs(_peaked(wide_peak=2.0)))
+    figures = post_figures(run_post("stability", tmp_path))
+
+    assert figures["mu_min_wide"] == pytest.approx(1.0 / 0.7, rel=1e-5)
+    assert figures["mu_min_wide_ghz"] == pytest.approx(3.0, abs=1e-6)
 
 
 def test_potentially_unstable_two_port_is_printed(tmp_path):
@@ -132,6 +158,20 @@ def test_magnitudes_only_fail(tmp_path):
 def test_runs_on_different_sweeps_fail(tmp_path):
     _write(tmp_path, *_port_runs(_peaked()), frequency2=FREQUENCY * 1.001)
     post_failed(run_post("stability", tmp_path), "not on one frequency sweep")
+
+
+def test_sweep_short_of_40_ghz_fails(tmp_path):
+    short = FREQUENCY[FREQUENCY <= 10e9]
+    port1, port2 = _port_runs(_peaked()[: len(short)])
+    _write(tmp_path, port1, port2, frequency=short)
+    post_failed(run_post("stability", tmp_path), "does not span")
+
+
+def test_not_a_number_above_10_ghz_fails(tmp_path):
+    port1, port2 = _port_runs(_peaked())
+    port2["v(rfout)"][FREQUENCY > 30e9] = np.nan
+    _write(tmp_path, port1, port2)
+    post_failed(run_post("stability", tmp_path), constants.STABILITY_PORT2_FILE)
 
 
 def test_sweep_short_of_10_ghz_fails(tmp_path):

@@ -17,11 +17,11 @@ rport2 emf2 rfout 50
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-ac lin 100 0.1g 10g
+ac lin 400 0.1g 40g
 wrdata stability_port1.dat v(plane) v(rfout)
 alter vport1 acmag=0
 alter vport2 acmag=1
-ac lin 100 0.1g 10g
+ac lin 400 0.1g 40g
 wrdata stability_port2.dat v(plane) v(rfout)
 .endc
 .end
