@@ -25,6 +25,10 @@ M3_FINGERS = 4
 CASG_RATIO = 0.72
 R2 = 30e3
 
+# the operating point's cgg and cgd leave out overlap in this kit, so the gate
+# capacitances come from the finger's admittance at a low frequency
+PROBE_FREQUENCY = 1e6
+
 # device
 FINGER_W_UM = 5.0
 L_UM = 0.15
@@ -90,13 +94,17 @@ xm1_plain drain1_plain gate_plain 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad
 xm2_plain vdd casg drain1_plain 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 vlo lo 0 0.9
 xmixer lo vdd lo 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* a finger of m1 held at m1's gate and drain voltages, for its admittance
+egate_hold probe_gate_dc 0 gate 0 1
+vprobe_gate probe_gate probe_gate_dc dc 0 ac 1
+edrain_hold probe_drain_dc 0 drain1 0 1
+vprobe_drain probe_drain probe_drain_dc dc 0 ac 0
+xprobe probe_drain probe_gate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 .control
 set num_threads=1
 op
 let m1_id = @m.xm1.msky130_fd_pr__nfet_01v8[id]
 let m1_gm = @m.xm1.msky130_fd_pr__nfet_01v8[gm]
-let m1_cgg = @m.xm1.msky130_fd_pr__nfet_01v8[cgg]
-let m1_cgd = -@m.xm1.msky130_fd_pr__nfet_01v8[cgd]
 let m1_vgs = @m.xm1.msky130_fd_pr__nfet_01v8[vgs]
 let m1_vth = @m.xm1.msky130_fd_pr__nfet_01v8[vth]
 let m1_vds = @m.xm1.msky130_fd_pr__nfet_01v8[vds]
@@ -108,8 +116,6 @@ let m2_replica_vds = @m.xm2_replica_1.msky130_fd_pr__nfet_01v8[vds]
 let m2_replica_vdsat = @m.xm2_replica_1.msky130_fd_pr__nfet_01v8[vdsat]
 echo "result m1_id $&m1_id"
 echo "result m1_gm $&m1_gm"
-echo "result m1_cgg $&m1_cgg"
-echo "result m1_cgd $&m1_cgd"
 echo "result m1_vgs $&m1_vgs"
 echo "result m1_vth $&m1_vth"
 echo "result m1_vds $&m1_vds"
@@ -119,6 +125,14 @@ echo "result mixer_cgg $&mixer_cgg"
 echo "result m1_plain_id $&m1_plain_id"
 echo "result m2_replica_vds $&m2_replica_vds"
 echo "result m2_replica_vdsat $&m2_replica_vdsat"
+ac lin 1 {probe_frequency} {probe_frequency}
+let gate_driven = imag(-i(vprobe_gate))
+echo "result gate_driven $&gate_driven"
+alter vprobe_gate acmag=0
+alter vprobe_drain acmag=1
+ac lin 1 {probe_frequency} {probe_frequency}
+let drain_driven = imag(-i(vprobe_gate))
+echo "result drain_driven $&drain_driven"
 .endc
 .end
 """
@@ -136,21 +150,27 @@ def library():
 
 def finger_slice(process, vdd, temperature):
     deck = SLICE.format(library=library(), process=process, temperature=temperature,
-                        vdd=vdd, casg=CASG_RATIO * vdd, iref=IREF / M3_FINGERS)
+                        vdd=vdd, casg=CASG_RATIO * vdd, iref=IREF / M3_FINGERS, probe_frequency=PROBE_FREQUENCY)
     with tempfile.TemporaryDirectory() as folder:
         path = Path(folder) / "slice.sp"
         path.write_text(deck)
         run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True,
                              cwd=folder, timeout=300)
     found = dict(re.findall(r"^result (\w+) (\S+)$", run.stdout, re.MULTILINE))
-    expected = ["m1_id", "m1_gm", "m1_cgg", "m1_cgd", "m1_vgs", "m1_vth", "m1_vds",
-                "m1_vdsat", "m2_cout", "mixer_cgg", "m1_plain_id", "m2_replica_vds",
-                "m2_replica_vdsat"]
+    expected = ["m1_id", "m1_gm", "m1_vgs", "m1_vth", "m1_vds", "m1_vdsat", "m2_cout",
+                "mixer_cgg", "m1_plain_id", "m2_replica_vds", "m2_replica_vdsat",
+                "gate_driven", "drain_driven"]
     missing = [name for name in expected if name not in found]
     if run.returncode != 0 or missing or re.search(r"^Error", run.stdout + run.stderr, re.MULTILINE):
         sys.stderr.write(run.stdout[-3000:] + run.stderr[-3000:])
         sys.exit(f"size_lna.py: the operating point at {process}, {vdd} V, {temperature} C failed")
-    return {name: float(found[name]) for name in expected}
+    values = {name: float(found[name]) for name in expected}
+
+    # gate current per volt on the gate, and per volt on the drain, at the low frequency
+    omega = 2 * np.pi * PROBE_FREQUENCY
+    values["m1_cgg"] = values.pop("gate_driven") / omega
+    values["m1_cgd"] = -values.pop("drain_driven") / omega
+    return values
 
 
 def mim_side_um(capacitance, plates=1):
@@ -249,6 +269,8 @@ def main():
     show("id_a", i_d)
     show("power_m1_w", i_d * VDD)
     show("gm_s", gm)
+    show("c_gg_finger_f", device["m1_cgg"])
+    show("c_gd_finger_f", device["m1_cgd"])
     show("c_gs_f", c_gs)
     show("c_gs_paper_f", c_gs_paper)
     show("c_ex_f", c_ex)
