@@ -515,7 +515,10 @@ def annotate(text, fingers, cell="lna_core"):
     instances = []
     for first, last, joined in logical_lines(lines[start + 1:end]):
         if joined and not joined.startswith("*"):
-            instance = parse_instance(joined, labels)
+            try:
+                instance = parse_instance(joined, labels)
+            except MeasurementError as error:
+                raise MeasurementError(f"subcircuit {cell}: {error}") from None
             if instance:
                 instances.append((first + start + 1, last + start + 1, instance))
     if not instances:
