@@ -51,8 +51,7 @@ FOREIGN = {"hvi": "hvi (thick oxide)", "hvtp": "hvtp", "hvtr": "hvtr", "core": "
            "standard_cell": "areaid.standardc", "diff_res": "diff.res"}
 
 # conductors whose texts name nets, with the purposes that carry texts
-LABELLED = {"diff": "diff", "tap": "tap", "poly": "poly", "li": "li1",
-            "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4"}
+LABELLED = ("diff", "tap", "poly", "li1", "met1", "met2", "met3", "met4")
 TEXT_PURPOSES = ("drawing", "pin", "label")
 
 
@@ -89,7 +88,7 @@ def kit_layers():
     found = {}
     for name, layer, datatype in re.findall(r"<name>\s*(\S+)\s+-\s+(\d+)/(\d+)\s*</name>", text):
         found.setdefault(name, (int(layer), int(datatype)))
-    texts = {f"{layer}.{purpose}" for layer in LABELLED.values() for purpose in TEXT_PURPOSES}
+    texts = {f"{layer}.{purpose}" for layer in LABELLED for purpose in TEXT_PURPOSES}
     missing = sorted(set(LAYERS.values()) - set(found))
     if missing:
         raise MeasurementError(f"{path} does not define {', '.join(missing)}")
