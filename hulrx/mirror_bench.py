@@ -7,7 +7,7 @@ from pathlib import Path
 from hulrx import diffusion
 from hulrx.errors import MeasurementError
 from hulrx.figures import print_figures
-from hulrx.model_bench import MACRO, ROOT, corner_from_environment, fixtures_text, printed_values, run_deck
+from hulrx.model_bench import CASCODE_NET, MACRO, ROOT, corner_from_environment, fixtures_text, printed_values, run_deck
 
 CONFIGURATION = ROOT / "signoff" / "hulrx.toml"
 CELL = "lna_core"
@@ -40,11 +40,15 @@ def drawn_layout():
     return path
 
 
+def _folded(net):
+    return "m1_drain" if net and CASCODE_NET.match(net) else net
+
+
 def edge_figures(fingers):
     figures = {}
     for side, (gate, channel) in MIRROR.items():
         found = [finger.sa for finger in fingers if finger.model == diffusion.PREFIX + "nfet_01v8"
-                 and finger.gate == gate and {finger.source, finger.drain} == channel]
+                 and finger.gate == gate and {_folded(finger.source), _folded(finger.drain)} == channel]
         if not found:
             raise MeasurementError(f"the drawing has no finger of {side} (gate {gate} between {' and '.join(sorted(channel))})")
         figures[f"{side}_sa_min_um"] = min(found)

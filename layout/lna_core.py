@@ -566,6 +566,10 @@ def draw(canvas):
     canvas.label("met1.label", "bias_en", s_cut.right + 0.5, -7.4,
                  pin=(s_cut.right + 0.3, -7.9, s_cut.right + 0.7, -6.9))
     ring_y = s_cut.bottom_bar()[0] - 1.4
+
+    # guard ring tied to the outer ring on met1, clear of s_cut
+    for x in (2.0, 12.0, end - 12.0, end - 2.0):
+        canvas.rect("met1", x, ring_y + 0.3, x + 1.0, guard[1] + 0.3)
     for index in s_cut.even():
         middle = s_cut.strip(index)
         canvas.rect("met2", middle - 0.13, ring_y + 0.05, middle + 0.13, cut_source[1])
