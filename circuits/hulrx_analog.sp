@@ -3,6 +3,7 @@
 .include fast_charge_switch.sp
 .include lna_core.sp
 .include cascode_bias.sp
+.include tank_capacitor.sp
 .include tank.sp
 
 .subckt hulrx_analog rfin rfout iref bias_en bias_en_b fast_charge fast_charge_b vdd vss
