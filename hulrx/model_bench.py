@@ -19,6 +19,11 @@ from hulrx.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "circuits" / "hulrx_analog.sp"
+
+# the levels above the leaf blocks are plain files that signoff's netlist does
+# not hold, so every deck here carries their text
+LEVELS = [ROOT / "circuits" / "tank.sp", ANALOG]
+
 FIXTURES = [ROOT / "benches" / name for name in ("mixer_quad.sp", "rf_source.sp", "awake_controls.sp")]
 
 # nets of the drawn core on the signal path, and those at AC ground in the awake macro
@@ -129,8 +134,12 @@ def printed_values(log, expected, what):
     return values
 
 
+def levels_text():
+    return "".join(netlist.without_includes(path) for path in LEVELS)
+
+
 def fixtures_text():
-    return "".join(netlist.without_includes(path) for path in [ANALOG, *FIXTURES])
+    return levels_text() + "".join(netlist.without_includes(path) for path in FIXTURES)
 
 
 # awake macro, as the sparam and noise benches drive it
@@ -300,7 +309,7 @@ def run_probes(corner, probes, name):
     for label, frequency in PROBE_ANALYSES:
         control += [f"ac lin 1 {frequency:g} {frequency:g}", *lets, f"wrdata {name}_{label}.dat {' '.join(vectors)}"]
     control.append(".endc")
-    run_deck(corner, name, "\n".join(body + control), "model bench terminal probes")
+    run_deck(corner, name, levels_text() + "\n".join(body + control), "model bench terminal probes")
     read_probes(corner.folder, name, probes)
 
 
