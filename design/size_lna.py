@@ -54,9 +54,10 @@ POLY_SHEET = 48.2
 POLY_CONTACT = 145.0
 
 # gate of m1 as drawn: poly runs 0.26 um past the diffusion to the bar that
-# holds one licon a finger end, and the met1 bars add about 0.5 ohm
+# holds one licon a finger end; the mcons, the met1 buses and their met4
+# straps with a via stack every 2.2 um add about 0.4 ohm
 GATE_EXTENSION_UM = 0.26
-GATE_BARS = 0.5
+GATE_BARS = 0.4
 HIGH_PO_SHEET = 325.0
 HIGH_PO_HEAD = 345.8312
 HIGH_PO_W_UM = 0.69

@@ -9,8 +9,8 @@ except ImportError:
     sys.exit("tank_capacitor.py: the klayout Python module is missing (run with $PYTHON_EXE)")
 
 # ctune, square plate
-PLATE_WIDTH = 32.4
-PLATE_LENGTH = 32.4
+PLATE_WIDTH = 32.1
+PLATE_LENGTH = 32.1
 STRIPS = 4
 STRIP_WIDTH = 0.5
 
