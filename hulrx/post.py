@@ -104,7 +104,9 @@ def stability(folder):
     mu = measure.edwards_sinsky_mu(s)
     mu_min, where = measure.worst_in_band(frequency, mu, band=constants.STABILITY_BAND, worst="min")
     mu_min_wide, where_wide = measure.worst_in_band(frequency, mu, band=constants.STABILITY_WIDE_BAND, worst="min")
-    return {"mu_min": mu_min, "mu_min_ghz": where / 1e9, "mu_min_wide": mu_min_wide, "mu_min_wide_ghz": where_wide / 1e9}
+    s12_db = measure.value_at(frequency, 20.0 * np.log10(np.abs(s[:, 0, 1])), constants.GAIN_FREQUENCY)
+    return {"mu_min": mu_min, "mu_min_ghz": where / 1e9, "mu_min_wide": mu_min_wide, "mu_min_wide_ghz": where_wide / 1e9,
+            "s12_db": s12_db}
 
 
 def tone_gain(folder):

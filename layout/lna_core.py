@@ -306,8 +306,9 @@ LEVELS = {"m1": 0, "m2": 1, "replica": 1, "m3": 2, "dummy": 3, "separator": 3}
 BAR_HEIGHT = 0.33
 LEVEL_STEP = 0.56
 
-# met2 bands over the diffusion that join the contacted strips of a net
-BANDS = {"src": (0.2, 2.3), "out": (2.7, 4.8),
+# met2 bands over the diffusion that join the contacted strips of a net; src and out keep 1.4 um
+# apart and out 0.6 um from the top gate bus, because their coupling bypasses the cascode
+BANDS = {"src": (0.3, 1.7), "out": (3.1, 4.5),
          "mirror_source": (0.2, 1.45), "m3_drain": (1.75, 3.05), "iref": (3.35, 4.8)}
 
 GUARD_WIDTH = 0.6
@@ -437,20 +438,30 @@ def draw_strip(canvas):
                 canvas.rect("li", middle - PITCH / 2, centre - 0.165, middle + PITCH / 2, centre + 0.165)
             continue
         canvas.rect("li", middle - 0.085, li_low, middle + 0.085, li_high)
-        for row in metal_rows:
+        # out's strips carry met1 only over their upper part, where their vias are, so that less met1
+        # runs beside src's strips; li carries the rest, which costs nothing at a current source's output
+        low = BANDS["out"][0] - 0.3 if net == "out" else metal[0]
+        rows = [row for row in metal_rows if row >= low + 0.06]
+        for row in rows:
             canvas.rect("mcon", middle - 0.085, row, middle + 0.085, row + 0.17)
-        canvas.rect("met1", middle - 0.13, metal[0], middle + 0.13, metal[1])
+        canvas.rect("met1", middle - 0.13, rows[0] - 0.06, middle + 0.13, metal[1])
         columns.setdefault(net, []).append(middle)
 
     # met2 bands with their via1 columns, one band for each group of strips
+    # src and out rise on a met2 pad at each strip straight to their met3 straps: a met2 band across the
+    # strip would lie over the other net's strips and over the gates of m1
     bands = {}
     for net, (low, high) in BANDS.items():
         for group in clusters(columns[net]):
             for middle in group:
                 canvas.cuts("via1", middle - 0.075, low + 0.1, middle + 0.075, high - 0.1)
-            band = (group[0] - 0.13, low, group[-1] + 0.13, high)
-            canvas.rect("met2", *band)
-            bands.setdefault(net, []).append(band)
+            if net in ("src", "out"):
+                pads = [(middle - 0.165, low, middle + 0.165, high) for middle in group]
+            else:
+                pads = [(group[0] - 0.13, low, group[-1] + 0.13, high)]
+            for pad in pads:
+                canvas.rect("met2", *pad)
+            bands.setdefault(net, []).extend(pads)
     return gates, regions, end, columns, bands
 
 
@@ -523,13 +534,13 @@ def draw(canvas):
     cex_x, cex_y = -4.0 - cex_side, -4.3
     for net in ("src", "out"):
         for x1, y1, x2, y2 in bands[net]:
-            canvas.cuts("via2", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+            canvas.cuts("via2", x1 + 0.065, y1 + 0.1, x2 - 0.065, y2 - 0.1)
         low, high = BANDS[net]
         first = cex_x + cex_side if net == "src" else bands[net][0][0]
         canvas.rect("met3", first, low, bands[net][-1][2], high)
-    canvas.label("met3.label", "src", -3.0, 1.25, pin=(-3.5, 0.2, -2.5, 2.3))
+    canvas.label("met3.label", "src", -3.0, 1.0, pin=(-3.5, 0.3, -2.5, 1.7))
     out_pin = bands["out"][0][0] + 1.0
-    canvas.label("met3.label", "out", out_pin + 0.5, 3.75, pin=(out_pin, 2.7, out_pin + 1.0, 4.8))
+    canvas.label("met3.label", "out", out_pin + 0.5, 3.8, pin=(out_pin, 3.1, out_pin + 1.0, 4.5))
 
     # reference branch: m3_drain stays in the strip, iref rises to the top iref bus
     canvas.label("met2.label", "m3_drain", bands["m3_drain"][0][0] + 0.3, 2.4)

@@ -62,13 +62,15 @@ def test_simulated_two_port(ngspice):
     assert 0.1 <= figures["mu_min_ghz"] <= 10.0
     assert figures["mu_min_wide"] == pytest.approx(CASE_MU, rel=1e-5)
     assert 0.1 <= figures["mu_min_wide_ghz"] <= 40.0
+    assert figures["s12_db"] == pytest.approx(20.0 * np.log10(4.0 / 45.0), abs=1e-4)
 
 
 def test_stability_figures(tmp_path):
     _write(tmp_path, *_port_runs(_peaked()))
     figures = post_figures(run_post("stability", tmp_path))
 
-    assert list(figures) == ["mu_min", "mu_min_ghz", "mu_min_wide", "mu_min_wide_ghz"]
+    assert list(figures) == ["mu_min", "mu_min_ghz", "mu_min_wide", "mu_min_wide_ghz", "s12_db"]
+    assert figures["s12_db"] == pytest.approx(-20.0, abs=1e-9)
     assert figures["mu_min"] == pytest.approx(1.0 / 0.7, rel=1e-5)
     assert figures["mu_min_ghz"] == pytest.approx(3.0, abs=1e-6)
     assert figures["mu_min_wide"] == pytest.approx(1.0 / 0.7, rel=1e-5)
