@@ -31,7 +31,7 @@ signoff: build
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ff_hot_low_supply,ss_cold_high_supply,ss_passives_low,ff_passives_high
 crossings: build
-	signoff sim design/crossings.toml sparam noise switch wakeup powerdown --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim design/crossings.toml sparam noise stability tone_gain mirror_drawn switch wakeup powerdown --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # 1000 wake events of the model across temperature and supply, outside CI
 wake-events: build

@@ -152,6 +152,79 @@ fingers by only 0.07 um (li.5), met2 enclosed the via of S_cc's drain on the cas
 shortened met1 strips (via.4a, via.5a). Fix: the ring's sides are one li strip, strip ends are placed from the contact rows, the via has a
 0.4 um pad, and vias are placed inside their strips.
 
+Redrawn core
+------------
+
+The core was redrawn as one diffusion strip of 116 gates, 5 um wide: eleven tied-off dummies at each end, M1 and M2 stacked in
+cascode pairs, and the mirror with its replica in the middle, separated from src by an off gate on each side. The notes below
+come from ``signoff run signoff/lna_core.toml`` and ``signoff extract signoff/lna_core.toml lna_core`` on each drawing, and from
+``signoff sim signoff/hulrx.toml BENCH`` with every drawn block extracted unless a note says otherwise.
+
+**Mirror at other edge distances than M1.** On the earlier drawing, with every finger at its drawn distances to the diffusion ends,
+the mirror ratio was 11.88 at tt and 12.31 at ff_cold, and 11.33 to 12.34 over the 20 samples at tt (``signoff sim
+signoff/hulrx.toml mirror_drawn``, previous core). Cause: M1's fingers lay 0.29 to 17.45 um from an end of their 40-gate strip
+and M3's only 0.29 to 1.61 um, and the kit's model gives a finger far from an end up to twice the current of one near it. Fix: the
+strip above, where every active gate lies at least 5.13 um from an end and M3's fingers lie 23.2 to 28.0 um in. The ratio with the
+drawn distances is 9.56 (ss_cold) to 10.38 (ff_hot), and 9.24 to 10.07 over the 20 samples at tt. hulrx/diffusion.py reads the
+GDS with KLayout's netlist extraction and gives every finger its sa, sb and sd as BSIM4 defines them, and the mirror_drawn bench
+adds them to the extracted netlist that signoff hands it, matching devices to fingers by model, nets and size. Magic's extraction
+passes no such distances, so every other extracted run, and the mirror_ratio row, still simulate fingers without them (9.58 to
+10.37).
+
+**Labels on the diffusion.** The cascode nodes were first labelled on the diffusion's text layer, and the extraction named them
+net_14_96_0 and the like, so the headroom probe found no m1_drain_01. Fix: each cascode node carries one licon and a short li pad
+with its label, and no metal.
+
+**Nitride cuts of neighbouring bar levels.** The first stacked drawing had 184 npc.2 errors between the poly contacts of one bar
+level and the next, 0.19 um apart. Fix: one npc region covers every bar level at each end of the strip.
+
+**Dummy strips at the ends.** The first LVS found two nets too many: the outermost strip at each end of the diffusion was tied on
+li to nothing. Fix: every dummy strip joins the li of the dummy gate bars.
+
+**Guard ring on the substrate alone.** The drawn-distance bench found the dummies on an unnamed net. Cause: the guard ring round the
+strip had its met1 but no metal path to the vss ring, and Magic joins every p tap through the substrate, so LVS matched. Fix: four
+met1 ties from the guard ring to the outer ring.
+
+**Top plates counted twice.** With a met4 sheet over each plate, the extraction held about 175 fF of wiring between the plates of
+Cb, which the kit's Magic deck counts on top of the device. Narrow met4 strips were the fix, but a strip's edges count more than its
+area (70.5 aF/um of edge against 84 aF/um2): eight strips on each Cb plate still gave 90.8 fF, three give 37.6 fF. Cex carries two
+strips. With the kit's coefficients, 35.8 fF of Cb's 37.6 fF and 3.5 fF of the 12.8 fF between the plates of Cex lie inside the
+plates and do not exist. Against the device values at tt (Cb 4.007 pF, Cex 0.167 pF, hand ``.ac`` runs of the kit's
+cap_mim_m3_1) the count moves the input resonance by about 0.4 %. The divider's Ccas carries four strips (29.5 fF of wiring, of
+which about 19.6 fF inside the plate, against 2.003 pF) and Ctune four (23.3 fF against 2.080 pF); six strips on Ctune gave
+34.3 fF.
+
+**Cascode node moved, output beside src.** Stacking M1 and M2 took the extracted capacitance from m1_drain to out from 41.0 to
+4.3 fF and to src from 41.1 to 4.3 fF, but in the first stacked drawing out and src ran in met2 bands and met3 straps 0.4 um apart,
+with 31.3 fF from out to src and 7.7 fF from out to rfg (0.24 and 0.04 fF before), and S12 at tt rose from -45 to -35.9 dB. Fix:
+src and out rise on a met2 pad at each strip straight to their met3 straps, which lie 1.4 um apart, and out's met1 covers only its
+via rows. The extraction now holds 13.9 fF from out to src, 5.1 fF from out to rfg, and 3.5 and 4.6 fF from the cascode nodes to
+out and src (hand Magic runs with signoff's script on the drawing), and S12 is -37.6 dB at tt and -36.1 dB at ff_cold. What
+remains comes from interleaving src and out strips 0.88 um apart, which stacking requires.
+
+**Gate buses 53 um long.** The rfg buses at both ends of the strip are 0.39 um met1 lines, about 17 ohm end to end. Fix: a met4
+strap over each, with a via stack every 2.2 um, and met4 risers to the bus above the guard ring. Rg is 6.6 ohm from the drawn gate
+(``python3 design/size_lna.py``).
+
+**Cex smaller than the equations.** On the new extraction the noise figure at ss_hot fell with every step down in Cex, with Lg and Ls
+set again at each step (``signoff sim signoff/hulrx.toml sparam noise``, tank capacitor on its schematic): 3.65 dB at 13 um (Lg
+5.8 nH, Ls 1.12 nH), 3.42 dB at 12 um, 3.21 dB at 11 um, 2.88 dB at 9 um, 2.63 dB at 7 um and 2.44 dB at 5 um, with the worst
+S11 between -10.7 and -11.0 dB. Smaller plates need a larger Lg and narrow the match: at 7 um, Lg 20 % low put S11 at -7.47 dB at
+ff_hot. Fix: Cex 9 by 9 um (0.167 pF), Lg 6.9 nH and Ls 1.3 nH, where S11 holds -8 dB with Lg 10 % off either way at every corner
+(-8.94 dB at ff_cold with Lg 10 % low), though not with Lg 20 % off (-7.09 dB at ff_cold).
+
+**A listed parent hid the drawn capacitor.** With tank still listed in the macro's cells, sparam simulated the tank capacitor's
+schematic while the model bench took its extraction, and the two read 21.741 and 21.672 dB. Fix: only leaf blocks are listed, and
+the model bench includes circuits/tank.sp itself, as it does hulrx_analog.
+
+**Tank retuned on its drawing.** With the capacitor drawn and the core redrawn, the gain peaked at 2.425 GHz at tt and was 18.42 dB
+at ss_hot. Fix: Ctune 32.1 um (2.08 pF), which puts the peak at 2.445 GHz at tt and the gain at ss_hot at 18.91 dB.
+
+**Resistor lengths and the faults.** The divider's fault was a schematic patch. Once the divider is drawn, the macro simulates its
+extraction and a schematic patch no longer reaches any bench. The fault now exchanges the drawn lengths of R1 and R2 in
+layout/cascode_bias.py, and the headroom row catches it (-0.53 V at ss_hot). LVS of the divider's own configuration compares the
+resistors' lengths and would catch either patch. The Ctune fault moved to layout/tank_capacitor.py in the same way.
+
 Model
 -----
 
@@ -159,9 +232,9 @@ Model
 Cgg = 3.8 fF, while the finger's terminal admittances gave Cgd = 1.24 fF and Cgg = 6.22 fF (hand runs of the model bench's block
 deck with signoff's start-up file, extracted core). Cause: the operating-point capacitances
 of the kit's model leave out the overlap and fringe capacitance. Fix: the model bench fits every device group from its ``.ac``
-terminal currents, each terminal driven in turn. design/size_lna.py still takes Cgs from the operating point, so its Ct is short by
-about 100 fF, which accounts for part of the gap between its 0.49 pF of Cex and the 0.35 pF that the extracted core needed. The
-script was not changed.
+terminal currents, each terminal driven in turn. design/size_lna.py took Cgs from the operating point as well, and its Cgs of
+40 fingers read 152 fF where the admittances give 299 fF. It now takes Cgg and Cgd of a held finger from its gate current at 1 MHz,
+and gives a Cex of 0.344 pF (12.97 um) where it gave 0.490 pF (``python3 design/size_lna.py``).
 
 **Induced gate noise of the kit's model.** The textbook delta of about 2 gamma put the model's noise figure well off ``.noise``, because
 the kit's model makes little induced gate noise (delta 0.023, correlation about -0.17j at tt). Fix: gamma, delta and the correlation

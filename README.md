@@ -93,29 +93,30 @@ The project needs these tools, which `.ci/run` checks for:
 
 | Command | Does |
 |---|---|
-| `make` | builds the sequencer model and the layout of lna_core, and runs `signoff run` on every configuration in signoff/ |
-| `make layout` | writes build/layout/lna_core.gds |
+| `make` | builds the sequencer model and the layouts of the drawn blocks, and runs `signoff run` on every configuration in signoff/ |
+| `make layout` | runs every script in layout/ and writes build/layout/lna_core.gds, cascode_bias.gds and tank_capacitor.gds |
 | `make test` | runs the pytest cases of the measurement package |
 | `make logic` | runs the sequencer's self-checking bench and its reset test in Icarus |
 | `make flow` | runs the sequencer through the OpenROAD flow in build/flow and prints its slack, violations, power and area |
-| `make plot` | redraws doc/lna_core_layout.png from the layout |
+| `make plot` | redraws doc/lna_core_layout.png, doc/cascode_bias_layout.png and doc/tank_capacitor_layout.png from the layouts |
 | `make iip3` | runs the two-tone bench on the schematic at tt and writes doc/records/iip3.txt, outside CI (3 min) |
 | `make plots` | runs sparam and noise at tt, ss_hot and ff_hot and draws doc/gain_s11.png, doc/noise_figure.png and doc/two_tone.png from them and from the run of `make iip3`, outside CI |
 | `make wake-events` | wakes the model 1000 times at each process corner across temperature and supply and writes doc/wake_events.rst, outside CI |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges (design/crossings.toml), outside CI |
+| `python3 design/size_lna.py` | prints the sizes from the equations of the inductively degenerated cascode, with the kit's device at each corner, outside CI |
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
-| circuits/ | one subcircuit a file (lna_core, fast_charge_switch, cascode_bias, tank, coil) and the assemblies hulrx_analog and hulrx |
+| circuits/ | one subcircuit a file (lna_core, fast_charge_switch, cascode_bias, tank_capacitor, tank, coil) and the assemblies hulrx_analog and hulrx |
 | benches/ | ngspice decks (sparam, noise, stability, tone_gain, wakeup, powerdown, switch, iip3) and their fixtures (source, mixer quad, awake control levels) |
-| layout/ | lna_core.py, the klayout.db script of the core, and the script of its plot |
+| layout/ | the klayout.db scripts of the drawn blocks (lna_core.py, cascode_bias.py, tank_capacitor.py) and plot_layout.py, which draws their pictures |
 | rtl/ | the sequencer |
 | tb/ | the sequencer's self-checking testbench, its reset test and the script that runs both |
 | flow/ | the flow's design configuration and constraints, the one-corner timing sessions and the script that runs them |
 | hulrx/ | measurements (ngspice output reader, gain, S11, noise figure, S-parameters and mu, windowed tone gain, two-tone intercept, flow reports) and the model of the macro with its bench |
 | design/ | size_lna.py, the sizing script, and the crossing corners |
-| signoff/ | the configurations of the macro and of the drawn core, the macro's locked limits and the pending list |
+| signoff/ | the configurations of the macro and of each drawn block, the macro's locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, the record of the wake events, the datasheet's plots and the script that draws them (doc/plots/), and records of runs outside CI (doc/records/) |
 | tests/ | pytest cases, with inputs in tests/cases/ and planted faults in tests/faults/ |
