@@ -419,7 +419,7 @@ def draw_strip(canvas):
     li_low, li_high = rows[0] - 0.08, rows[-1] + 0.25
     metal_rows = centred(li_low, li_high, *CUTS["mcon"])
     metal = (metal_rows[0] - 0.06, metal_rows[-1] + 0.23)
-    dummy_li = (bar_span(LEVELS["dummy"], False)[0] + 0.0, bar_span(LEVELS["dummy"], True)[1])
+    dummy_li = (bar_span(LEVELS["dummy"], False)[0], bar_span(LEVELS["dummy"], True)[1])
     columns = {}
     for index, net in enumerate(regions):
         middle = region_left(index) + SD / 2
@@ -441,13 +441,12 @@ def draw_strip(canvas):
         # out's strips carry met1 only over their upper part, where their vias are, so that less met1
         # runs beside src's strips; li carries the rest, which costs nothing at a current source's output
         low = BANDS["out"][0] - 0.3 if net == "out" else metal[0]
-        rows = [row for row in metal_rows if row >= low + 0.06]
-        for row in rows:
+        contacted = [row for row in metal_rows if row >= low + 0.06]
+        for row in contacted:
             canvas.rect("mcon", middle - 0.085, row, middle + 0.085, row + 0.17)
-        canvas.rect("met1", middle - 0.13, rows[0] - 0.06, middle + 0.13, metal[1])
+        canvas.rect("met1", middle - 0.13, contacted[0] - 0.06, middle + 0.13, metal[1])
         columns.setdefault(net, []).append(middle)
 
-    # met2 bands with their via1 columns, one band for each group of strips
     # src and out rise on a met2 pad at each strip straight to their met3 straps: a met2 band across the
     # strip would lie over the other net's strips and over the gates of m1
     bands = {}
