@@ -13,8 +13,9 @@ build/hulrx_seq.vvp: rtl/hulrx_seq.sv
 	mkdir -p build
 	iverilog -g2012 -s hulrx_seq -o $@ $<
 
-# one klayout.db script a drawn block, each writing build/layout/BLOCK.gds
-LAYOUT_SCRIPTS := $(filter-out layout/plot_layout.py,$(wildcard layout/*.py))
+# one klayout.db script a drawn block, each writing build/layout/BLOCK.gds, with
+# the shared drawing helpers in layout/drawing.py
+LAYOUT_SCRIPTS := $(filter-out layout/plot_layout.py layout/drawing.py,$(wildcard layout/*.py))
 
 layout:
 	set -e; for script in $(LAYOUT_SCRIPTS); do $(PYTHON_EXE) $$script; done
