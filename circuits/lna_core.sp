@@ -6,14 +6,15 @@
 xcb1 rfg in sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 xcb2 rfg in sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* gate-source capacitor, 0.35 pf, with the 28 ff that the drawn gate straps
-* add between rfg and src; set on the extracted core, where with lg and ls
-* retuned it lowers the noise figure at ss_hot by 0.8 db against the 0.49 pf
-* of the equations
+* gate-source capacitor, 0.167 pf, with 9 ff of wiring between rfg and src
+* in the drawn strip; set on the extracted core with lg and ls, where the
+* noise figure at ss_hot fell with every step down from the 0.34 pf of the
+* equations, and at 9 um s11 still holds -8 db with lg 10 % off either way
 xcex rfg src sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * m1 and m2, 40 cascode pairs of 5/0.15 fingers, each pair on one diffusion
-* with its own uncontacted m1_drain_nn between the two gates
+* with its own m1_drain_nn between the two gates, which carries one contact
+* for its label and no metal
 * one instance per finger, because a single w=200 nf=40 instance selects the
 * wide model bin and draws 4.40 ma where the 5 um fingers draw 3.98 ma at the
 * same bias; diffusions are shared, so each finger has half a strip a side

@@ -218,7 +218,8 @@ schematic while the model bench took its extraction, and the two read 21.741 and
 the model bench includes circuits/tank.sp itself, as it does hulrx_analog.
 
 **Tank retuned on its drawing.** With the capacitor drawn and the core redrawn, the gain peaked at 2.425 GHz at tt and was 18.42 dB
-at ss_hot. Fix: Ctune 32.1 um (2.08 pF), which puts the peak at 2.445 GHz at tt and the gain at ss_hot at 18.91 dB.
+at ss_hot (``signoff sim signoff/hulrx.toml sparam``). Fix: Ctune 32.1 um (2.08 pF). With the output straps of the final drawing the
+peak lies at 2.455 GHz at tt and the gain at ss_hot is 19.24 dB (``signoff run signoff/hulrx.toml``).
 
 **Resistor lengths and the faults.** The divider's fault was a schematic patch. Once the divider is drawn, the macro simulates its
 extraction and a schematic patch no longer reaches any bench. The fault now exchanges the drawn lengths of R1 and R2 in

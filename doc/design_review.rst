@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. A second review of the
 plan added case S1, a review of the first cut added T1 and T2, and the change of the mirror that T2 led to was reviewed in the same way
-before it was built (B1 to B8). Each finding below gives the failing case, its severity, the fix, and the test or run that covers it.
-Where a run has been done for the record, its result is in the last column with the run that made it. "Extracted" figures come from
-``signoff run signoff/hulrx.toml`` with lna_core drawn and extracted and the other blocks on their schematics.
+before it was built (B1 to B8). A review of the finished macro added U1 to U6, and the review of the plan for the redrawn core added V4,
+which the redrawn core answers together with U1. Each finding below gives the failing case, its severity, the fix, and the test or run
+that covers it. Where a run has been done for the record, its result is in the last column with the run that made it. "Extracted"
+figures come from ``signoff run signoff/hulrx.toml`` with lna_core, the cascode divider and the tank capacitor drawn and extracted, and
+the coils, the fast-charge switch's own bench and the drivers on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +26,7 @@ Where a run has been done for the record, its result is in the last column with 
      - R1 10 kOhm (with S_div) and R2 30 kOhm put CASG at 0.75 VDD. The sizing script checks Vds - Vdsat of M1 at ss_cold and the mirror
        ratio at every corner.
      - sparam prints ``vds_vdsat_m1_v`` and ``mirror_ratio``; the gain row at ss_cold.
-     - ``signoff run signoff/hulrx.toml``, extracted: Vds - Vdsat of M1 is 0.320 V at tt and 0.150 V at ss_cold (least 0.140 V, ss_hot), with CASG at 0.72 VDD since T2; mirror ratio 9.74 to 10.52 (ratio 10 since T2). Project rows headroom and mirror_ratio; the headroom is read from a bench-side finger held at M1's terminal voltages, which survives extraction.
+     - ``signoff run signoff/hulrx.toml``, extracted: Vds - Vdsat of M1 is 0.321 V at tt and 0.151 V at ss_cold (least 0.141 V, ss_hot), with CASG at 0.72 VDD since T2; mirror ratio 9.58 to 10.37 (ratio 10 since T2). Project rows headroom and mirror_ratio; the headroom is read from a bench-side finger held at M1's terminal voltages, which survives extraction.
    * - R2
      - nfet switches on the bias node have near-zero overdrive at ss_cold, so the fast charge stalls 50 to 120 mV short and the gain at
        READY is 2.5 to 4 dB low.
@@ -47,7 +49,7 @@ Where a run has been done for the record, its result is in the last column with 
      - Gain is 20 log10(\|V(RFOUT)\| / (Vs/2)), defined once in ``hulrx`` and used by sparam, wakeup and the model. sparam has only the
        mixer quad at RFOUT and takes S11 at the source plane.
      - pytest known answers (0 dB into 50 ohm, 6.02 dB into an open); sparam against wakeup gain at tt within 0.2 dB.
-     - ``signoff run signoff/hulrx.toml``, extracted, sparam against settled wakeup gain: tt 21.741 / 21.739, ss_cold 19.672 / 19.641, ss_hot 18.403 / 18.373, ff_cold 21.378 / 21.403, ff_hot 19.746 / 19.770 dB, at most 0.031 dB apart with the 5 ps step of T1 (0.48 dB at 20 ps). Project row tone_gain. ``test_gain_of_a_50_ohm_source`` in tests/test_rf.py.
+     - ``signoff run signoff/hulrx.toml``, extracted, sparam against settled wakeup gain: tt 22.060 / 22.058, ss_cold 20.359 / 20.331, ss_hot 19.236 / 19.208, ff_cold 21.710 / 21.732, ff_hot 20.248 / 20.269 dB, at most 0.028 dB apart with the 5 ps step of T1 (0.48 dB at 20 ps). Project row tone_gain. ``test_gain_of_a_50_ohm_source`` in tests/test_rf.py.
    * - R5
      - The longest run (wakeup) is 2 to 4 min a corner, and the planned CI time was too short.
      - serious
@@ -59,13 +61,13 @@ Where a run has been done for the record, its result is in the last column with 
      - minor
      - The sizing script sizes Lg against Ct in series with Cb and the pad.
      - sparam at every corner.
-     - ``signoff run signoff/hulrx.toml``, sparam, extracted: S11 -11.7 dB (ff_hot) to -16.4 dB (ss_cold). Lg is 5.8 nH and Ls 1.12 nH, set on the extracted core (design notes, Layout).
+     - ``signoff run signoff/hulrx.toml``, sparam, extracted: S11 -11.0 dB (ff_cold) to -18.6 dB (ss_cold). Lg is 6.9 nH and Ls 1.3 nH, set with Cex on the redrawn core (design notes, Redrawn core).
    * - R7
      - The kit model has no gate resistance, so 4 to 7 ohm of poly fingers was missing from NF and S11.
      - minor
      - A kit poly resistor Rg in series with the input, sized from the finger geometry.
      - noise and sparam.
-     - ``signoff run signoff/hulrx.toml``, noise, extracted: 2.55 dB at tt and 3.58 dB at ss_hot, with Rg of 6.7 ohm computed from the drawn gate (design notes, Layout). Before the layout a hand run with Rg shorted gave 0.33 dB less.
+     - ``signoff run signoff/hulrx.toml``, noise, extracted: 2.09 dB at tt and 2.86 dB at ss_hot, with Rg of 6.6 ohm computed from the redrawn gate and its strapped buses (design notes, Redrawn core). Before the first layout a hand run with Rg shorted gave 0.33 dB less.
    * - R8
      - The pad had no capacitance, and 0.2 pF moves S11 at tt by about 3 dB.
      - minor
@@ -92,14 +94,14 @@ Where a run has been done for the record, its result is in the last column with 
      - minor
      - The stability row is mu of at least 1, printed with its frequency. A small series resistance in the Ctune branch is the damping.
      - the stability bench at every corner (``stability.mu_min``, locked row stability).
-     - ``signoff run signoff/hulrx.toml``, extracted: least mu 1.012 (ff_cold) to 1.026 (ss_hot), always at 10 GHz; see Stability below.
+     - ``signoff run signoff/hulrx.toml``, extracted: least mu 1.013 (ff_cold) to 1.027 (ss_hot), always at 10 GHz; see Stability below.
    * - R12
      - The sequencer runs in d_cosim and draws no current in ngspice.
      - minor
      - The datasheet adds the flow's power estimate and says so.
      - the flow bench, which reports the sequencer's power.
      - 24.8 uW at tt, awake with the clock running (``signoff run signoff/hulrx.toml``, flow bench), given in the datasheet beside the
-       7.91 mW of the transistors.
+       7.80 mW of the transistors.
    * - R13
      - One 200 um instance selects another model bin than a 5 um finger, and copies made with m share one mismatch draw.
      - minor
@@ -113,7 +115,7 @@ Where a run has been done for the record, its result is in the last column with 
      - Cb is split into plates no wider than 40 um. powerdown lists ``idd_ua`` as printed. The tt gain is planned at 20 to 24 dB. The
        datasheet states the ratings.
      - sparam at every corner; powerdown at ff_hot.
-     - Cb is two 31.5 um plates. ``signoff run signoff/hulrx.toml``, powerdown at ff_hot, extracted: 0.00033 uA (0.0038 uA with the schematic core, ``signoff sim signoff/hulrx.toml powerdown --schematic``).
+     - Cb is two 31.5 um plates. ``signoff run signoff/hulrx.toml``, powerdown at ff_hot, extracted: 0.0034 uA. The plan's reason for two plates misread capm.6, which limits the plates' aspect ratio; the two square plates are kept because they span the amplifier strip (U6).
    * - S1
      - The power-down row needs IREF off, but a wakeup bench with a constant IREF hides the case where the reference starts with EN. With
        EN low and IREF on, IREF flows through Rf and S_gc (about 90 uA). If IREF settles late, READY can rise with M1 off.
@@ -121,7 +123,7 @@ Where a run has been done for the record, its result is in the last column with 
      - IREF must be off while EN is low and valid at most 100 ns after EN rises, as the datasheet states. The wakeup bench starts from
        power-down with IREF off and switches it on 100 ns after EN, and the charge hold (8 cycles, 250 ns) covers that delay.
      - wakeup at every corner (gain error from READY on); powerdown at ff_hot with IREF off.
-     - ``signoff run signoff/hulrx.toml``, extracted: READY 0.368 us after EN and a gain error of at most 0.024 dB at every corner with IREF full 100 ns after EN; power-down 0.00033 uA at ff_hot with IREF off.
+     - ``signoff run signoff/hulrx.toml``, extracted: READY 0.368 us after EN and a gain error of at most 0.021 dB at every corner with IREF full 100 ns after EN; power-down 0.0034 uA at ff_hot with IREF off.
    * - T1
      - Settled wakeup gain against sparam gain at a 20 ps step: tt 21.31 / 21.34, ss_cold 18.83 / 19.31, ss_hot 17.56 / 18.02, ff_cold
        21.61 / 21.19, ff_hot 19.85 / 19.46 dB. At 10 ps and 5 ps the wakeup deck stopped at ss_cold with 'Timestep too small' at 67.5 ns
@@ -131,8 +133,8 @@ Where a run has been done for the record, its result is in the last column with 
        GHz for 2.45 GHz at 20 ps. The stop is a source breakpoint missed by 1e-20 s, inside which XSPICE's tolerance of 1e-10 tmax forces a
        step too short to solve. wakeup runs at 5 ps with ``.option minbreak=1f`` on a ``.tran`` line (design notes, Benches).
      - project row tone_gain (a 160 ns tone transient and an .ac of hulrx_analog in one deck, within 0.2 dB); R4's run at every corner.
-     - ``signoff run signoff/hulrx.toml``, extracted: tone_gain -0.030 dB (ss_cold) to +0.027 dB (ff_cold); wakeup against sparam within
-       0.031 dB at every corner (R4). No corner stops. One wakeup run takes 6.2 to 7.6 min a corner on one core, against 1.5 to 1.9 min at
+     - ``signoff run signoff/hulrx.toml``, extracted: tone_gain -0.027 dB (ss_cold) to +0.023 dB (ff_cold); wakeup against sparam within
+       0.028 dB at every corner (R4). No corner stops. One wakeup run takes 6.2 to 7.6 min a corner on one core, against 1.5 to 1.9 min at
        20 ps.
    * - T2
      - The one-finger M3 gave a mirror ratio of 34.8 to 44.0 over 20 tt samples (sigma 6.5 %), S11 moved by 2 dB over the samples, and the
@@ -142,9 +144,9 @@ Where a run has been done for the record, its result is in the last column with 
        reviewed before it was built (B1 to B8).
      - project rows replica_headroom (at least 0.05 V, every corner), mirror_ratio_mismatch (9 to 11 over 20 tt samples), s11_mismatch
        (tt and ff_hot) and nf_mismatch (tt and ss_hot), 20 samples each.
-     - ``signoff run signoff/hulrx.toml``, extracted: replica 0.063 V at ff_hot; ratio 9.38 to 10.29 over the tt samples (sigma 3.4 %);
-       S11 at most -11.6 dB over the ff_hot samples (``signoff sim signoff/hulrx.toml sparam --corner ff_hot --samples 20``); NF at most
-       3.63 dB over the ss_hot samples; gain 21.60 to 21.89 dB over the tt samples.
+     - ``signoff run signoff/hulrx.toml``, extracted: replica 0.063 V at ff_hot; ratio 9.27 to 10.10 over the tt samples (sigma 2.3 %);
+       S11 at most -10.97 dB over the ff_hot samples; NF at most 2.91 dB over the ss_hot samples; gain 21.95 to 22.15 dB over the tt
+       samples.
    * - B1
      - The comment of the divider gave R1 as 10.7 kOhm, which with 0.48 kOhm of S_div and 30 kOhm puts CASG at 0.7285 VDD, and the
        replica then has 0.049 V at ff_hot with high res.
@@ -158,7 +160,7 @@ Where a run has been done for the record, its result is in the last column with 
      - minor
      - The reason is corrected in the design notes. The ratio stays within 10 % at every corner (10.52 at ff_hot).
      - mirror_ratio at every corner.
-     - ``signoff run signoff/hulrx.toml``, extracted: 9.74 to 10.52.
+     - ``signoff run signoff/hulrx.toml``, extracted: 9.58 to 10.37.
    * - B3
      - S_cut of 40/0.15 is about 19 ohm at tt, not 16, and adds 3 to 6 % to the ratio; at ff_hot the ratio has little room, and over 20
        samples there it can pass 11.
@@ -166,7 +168,7 @@ Where a run has been done for the record, its result is in the last column with 
      - No change: widening S_cut would lower the ratio at every corner and move ss_cold (9.74) further from 10. The comment gives 19 ohm.
        The ratio at ff_hot over 20 samples was run for the record.
      - mirror_ratio; mirror_ratio_mismatch at tt.
-     - ``signoff sim signoff/hulrx.toml sparam --corner ff_hot --samples 20``, extracted: 10.08 to 10.88.
+     - ``signoff sim signoff/hulrx.toml sparam --corner ff_hot --samples 20``, extracted, on the core before it was redrawn: 10.08 to 10.88. Not run again on the redrawn core.
    * - B4
      - With 400 uA, IREF charges the gate node at about 89 mV/ns until CASG is up, so a reference that is on before bias_en overshoots the
        gate by up to 0.6 V at ss_cold, with M1 briefly near 6 mA.
@@ -174,20 +176,20 @@ Where a run has been done for the record, its result is in the last column with 
      - No change: the gate settles long before the release at the least count of 4 (error at most 0.4 mV in the review's runs), and no row
        is affected. Asserting fast_charge one cycle after bias_en would remove it at a cost of 31 ns, which the sequencer does not spend.
      - wakeup at every corner, with IREF full 100 ns after EN.
-     - gain error at most 0.024 dB from READY on (S1).
+     - gain error at most 0.021 dB from READY on (S1).
    * - B5
      - With EN low and IREF left on, the reference's only path is Rf and S_gc, so the IREF node rises to the reference's compliance (or above
        VDD with an ideal source, through the S_fc pfet's junction).
      - minor
      - The IREF port rule (off while EN is low) stands, and the datasheet states what happens when it is broken.
      - powerdown with IREF off.
-     - 0.00033 uA at ff_hot.
+     - 0.0034 uA at ff_hot.
    * - B6
      - The active power was quoted as 7.95 mW; the budget's sum is 8.04 mW.
      - minor
      - The figure is taken from the run.
      - power at tt.
-     - ``signoff run signoff/hulrx.toml``, extracted: 7.91 mW.
+     - ``signoff run signoff/hulrx.toml``, extracted: 7.80 mW.
    * - B7
      - With an ideal 400 uA source, .op can land on a non-physical solution with the IREF node at hundreds of volts (seen in the review's own
        decks at ff_hot).
@@ -200,14 +202,75 @@ Where a run has been done for the record, its result is in the last column with 
      - minor
      - S_div was already 20/0.5 um for that reason (design notes, Bias).
      - powerdown at ff_hot.
-     - 0.00033 uA.
+     - 0.0034 uA.
+   * - U1
+     - M3 sat on a four-finger strip of its own, 0.29 to 1.61 um from its diffusion ends, while M1's fingers lay up to 17.45 um inside
+       a 40-gate strip. The kit's model takes the stress of the diffusion edge from sa, sb and sd, which no extraction passes, so with
+       the drawn distances the mirror ratio read 11.88 at tt and 12.31 at ff_cold while every extracted run read about 10.
+     - serious
+     - One strip of 116 gates: eleven tied-off dummies at each end, M1 and M2 stacked in pairs, and M3 with its replica in the middle,
+       so that every active gate lies at least 5.13 um from an end (design notes, Redrawn core).
+     - project rows mirror_ratio_drawn (every corner) and mirror_ratio_drawn_mismatch (20 samples at tt), from the mirror_drawn bench,
+       which gives every finger of the extracted core its sa, sb and sd from the GDS; tests/test_diffusion.py.
+     - ``signoff run signoff/hulrx.toml``: 9.56 (ss_cold) to 10.38 (ff_hot), and 9.24 to 10.07 over the tt samples, with M1's fingers
+       5.13 to 46.05 um and M3's 23.17 to 28.01 um from an end. Before the redraw the same bench gave 11.88 to 12.31.
+   * - U2
+     - The kit's Magic deck leaves capm out of its stacking, so met4 over met3 inside a MIM capacitor counts as wiring between the
+       plates on top of the device: about 175 fF on Cb, and 13 to 15 fF of the 21.9 fF from rfg to src on which Cex was tuned.
+     - serious
+     - Each top plate is reached by a few narrow met4 strips, whose edges the deck counts as well, so the count of strips is kept low
+       (three on each Cb plate, two on Cex, four on Ccas and on Ctune). Cex, Lg, Ls and Ctune were tuned again on the new extraction.
+     - the model bench prints the extracted wiring between the plates of Cb and of Cex (cb_wiring_ff, cex_wiring_ff) at every corner.
+     - ``signoff run signoff/hulrx.toml``, model bench: 37.6 fF between the plates of Cb, of which 35.8 fF lies inside the plates,
+       against 4.007 pF of device; 12.8 fF between the plates of Cex, of which 3.5 fF lies inside, against 0.167 pF. The share inside
+       moves the input resonance by about 0.4 % (design notes, Redrawn core). Ccas 29.5 fF against 2.003 pF and Ctune 23.3 fF against
+       2.080 pF (``signoff extract`` of each block).
+   * - U3
+     - The p tap between the M2 row and Cb had no metal, and M2's body lay 8.5 to 13.5 um from a connected tap, with no guard ring round
+       the RF devices.
+     - serious
+     - A p+ guard ring with met1 round the strip, tied by four met1 straps to the vss ring, and no tap without metal. The first redrawn
+       ring was tied only through the substrate, which LVS accepts and which the drawn-distance bench found (design notes).
+     - the drawing, read for this row; drc in each block's configuration, which holds Magic's full rules.
+     - In lna_core every point of a diffusion lies within 6.0 um of a tap contact, and in cascode_bias within 4.0 um, against the kit's
+       15 um (LU.2, LU.3), measured once on the drawn GDS with a KLayout script that is not kept. The tank capacitor has no diffusion.
+   * - U4
+     - The met2 sheet of m1_drain covered M1's sources and M2's drains: 41.0 fF from m1_drain to out and 41.1 fF to src.
+     - serious
+     - M1's drain and M2's source share one diffusion in each of 40 cascode pairs, with one licon and an li pad for its
+       label and no metal. The first stacked drawing ran src and out 0.4 um apart and read 31.3 fF from out to src and 7.7 fF from
+       out to rfg, so src and out now rise on pads to straps 1.4 um apart.
+     - the model bench prints cascode_out_ff and cascode_src_ff at every corner; the stability bench prints mu over both ranges and
+       S12 at 2.45 GHz.
+     - ``signoff run signoff/hulrx.toml``: 3.50 fF from the cascode nodes to out and 4.62 fF to src. mu is at least 1.013 (ff_cold) from
+       0.1 to 10 GHz and 1.011 (ff_cold, 23.9 GHz) to 40 GHz. S12 is -37.6 dB at tt and -36.1 dB at ff_cold, against -45 dB at tt
+       before the redraw, because src and out strips now alternate 0.88 um apart.
+   * - U6
+     - Smaller items: S_fc's outer p+ strips on rfg in the VDD well; the least mu at the top of the 0.1 to 10 GHz sweep; the sizing
+       script's Cgs from the operating point, which leaves out overlap; the capm.6 comment misquoting the rule.
+     - minor
+     - S_fc's outer strips are on iref, so rfg carries 3.5 um2 of the pfet's p+ instead of 5.2 um2. The stability bench sweeps to
+       40 GHz. design/size_lna.py takes Cgg and Cgd from a held finger's gate current. The comment on Cb gives the plates' real reason.
+     - project row stability_wide (least mu over 0.1 to 40 GHz, at least 1, printed with its frequency); ``python3
+       design/size_lna.py``.
+     - ``signoff run signoff/hulrx.toml``: least mu to 40 GHz 1.011 (ff_cold, 23.9 GHz) to 1.025 (ss_hot); at tt, ss_cold, ss_hot
+       and ff_hot it lies at 40 GHz, the top of the sweep. The sizing script now gives Cgs 299 fF and Cex 0.344 pF, where it gave 152 fF
+       and 0.490 pF.
+   * - V4
+     - At the 0.44 um gate pitch the edge stress settles about 5 um in, so a four-finger reference strip with a dummy or two repeats U1.
+     - serious
+     - As U1: at least 5.13 um of the same diffusion with tied-off dummy gates past every active gate, and the reference in the middle
+       of the strip that holds M1.
+     - as U1.
+     - as U1.
 
 Crossings
 ---------
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with lna_core extracted:
-``make crossings`` (``signoff sim design/crossings.toml sparam noise switch wakeup powerdown`` with stability and tone_gain added, at
-the four corners of design/crossings.toml). Every row is met at every crossing, so no block needed a mend and no row was added.
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with lna_core, the divider and
+the tank capacitor extracted: ``make crossings`` (``signoff sim design/crossings.toml sparam noise stability tone_gain mirror_drawn
+switch wakeup powerdown`` at the four corners of design/crossings.toml). Every row is met at every crossing, so no block needed a mend
+and no row was added.
 
 .. list-table::
    :header-rows: 1
@@ -219,103 +282,126 @@ the four corners of design/crossings.toml). Every row is met at every crossing, 
      - M1 Vds - Vdsat (V)
      - Replica Vds - Vdsat (V)
      - Mirror ratio
-     - mu
+     - Mirror ratio, drawn distances
+     - mu to 10 GHz
+     - mu to 40 GHz
      - S_fc (ohm)
      - READY (us)
      - Gain error (dB)
      - Release step (mV)
      - Power-down (uA)
    * - ff, 1.62 V, 85 C, res and cap low
-     - 19.11
-     - -11.1
-     - 3.06
+     - 19.64
+     - -10.7
+     - 2.57
      - 0.235
      - 0.319
-     - 10.25
-     - 1.018
+     - 10.11
+     - 10.11
+     - 1.019
+     - 1.017
      - 351
      - 0.368
-     - 0.044
+     - 0.039
      - 1.82
-     - 0.00033
+     - 0.0030
    * - ss, 1.98 V, -40 C, res and cap high
-     - 19.82
-     - -17.8
-     - 2.16
-     - 0.395
+     - 20.49
+     - -19.6
+     - 1.71
+     - 0.396
      - 0.309
-     - 9.69
-     - 1.017
+     - 9.52
+     - 9.49
+     - 1.018
+     - 1.016
      - 229
      - 0.368
      - 0.005
-     - 0.13
-     - 0.00010
+     - 0.15
+     - 0.00011
    * - ss, 1.62 V, 85 C, res and cap low
-     - 19.79
-     - -12.4
-     - 3.00
-     - 0.135
+     - 20.25
+     - -11.9
+     - 2.52
+     - 0.136
      - 0.439
-     - 10.05
-     - 1.018
+     - 9.91
+     - 9.89
+     - 1.019
+     - 1.017
      - 600
      - 0.368
-     - 0.020
-     - 1.02
-     - 0.00017
+     - 0.018
+     - 1.01
+     - 0.0011
    * - ff, 1.98 V, -40 C, res and cap high
-     - 20.14
-     - -17.6
-     - 1.91
-     - 0.543
+     - 20.80
+     - -19.0
+     - 1.53
+     - 0.544
      - 0.136
-     - 10.02
+     - 9.83
+     - 9.83
      - 1.018
+     - 1.016
      - 125
      - 0.368
      - 0.001
-     - 0.03
-     - 0.00010
+     - 0.01
+     - 0.00011
 
-The tone gain of the tone_gain bench lies within 0.031 dB of .ac at every crossing. The least margins are M1's headroom with slow
-transistors at 1.62 V and 85 C (0.135 V against 0.1 V) and the release step at ff and 1.62 V (1.82 mV against 3 mV).
+The tone gain of the tone_gain bench lies within 0.030 dB of .ac at every crossing. The least margins are M1's headroom with slow
+transistors at 1.62 V and 85 C with low passives (0.136 V against 0.1 V) and the release step at ff and 1.62 V (1.82 mV against 3 mV).
 
 Stability
 ---------
 
 ``signoff run signoff/hulrx.toml`` runs the stability bench at every corner: the macro from the source plane (ahead of Lg) to RFOUT,
-with the mixer quad in place, port 2 at 50 ohm returned to VDD, and two .ac runs from 0.1 to 10 GHz in 5 MHz steps.
+with the mixer quad in place, port 2 at 50 ohm returned to VDD, and two .ac runs from 0.1 to 40 GHz in 5 MHz steps. The locked row
+holds the least mu over 0.1 to 10 GHz, and the project row stability_wide the least over the whole sweep.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Least mu, extracted
-     - Least mu, schematic
+     - Least mu to 10 GHz
      - At
+     - Least mu to 40 GHz
+     - At
+     - S12 at 2.45 GHz (dB)
    * - tt
      - 1.019
-     - 1.021
      - 10 GHz
-   * - ss_cold
      - 1.017
+     - 40 GHz
+     - -37.6
+   * - ss_cold
+     - 1.018
+     - 10 GHz
+     - 1.016
+     - 40 GHz
+     - -38.6
+   * - ss_hot
+     - 1.027
+     - 10 GHz
+     - 1.025
+     - 40 GHz
+     - -39.2
+   * - ff_cold
+     - 1.013
+     - 10 GHz
+     - 1.011
+     - 23.9 GHz
+     - -36.1
+   * - ff_hot
      - 1.019
      - 10 GHz
-   * - ss_hot
-     - 1.026
-     - 1.028
-     - 10 GHz
-   * - ff_cold
-     - 1.012
-     - 1.014
-     - 10 GHz
-   * - ff_hot
-     - 1.018
-     - 1.021
-     - 10 GHz
+     - 1.017
+     - 40 GHz
+     - -36.1
 
-The schematic column is ``signoff sim signoff/hulrx.toml stability --schematic``. The least mu lies at the top of the sweep at every
-corner, where both ports are nearly lossless and mu is close to 1/\|S22\|. Hand runs on the schematic before the core was drawn gave mu
-of 1.67 at 2.45 GHz at tt, and showed that the 0.5 ohm in series with Ctune lifts the least mu at 10 GHz from 1.001 to 1.02, so the
-damping widens a thin margin rather than setting it.
+Out of band both ports are nearly lossless, so mu stays close to 1/\|S22\| and falls slowly with frequency. At four corners its least
+value lies at 40 GHz, the top of the sweep, and at ff_cold it lies at 23.9 GHz. Hand
+runs on the schematic before the core was first drawn gave mu of 1.67 at 2.45 GHz at tt, and showed that the 0.5 ohm in series with
+Ctune lifts the least mu at 10 GHz from 1.001 to 1.02, so the damping widens a thin margin rather than setting it.

@@ -20,34 +20,48 @@ bypasses during wake-up. A SystemVerilog sequencer on an always-on supply runs t
 
 ## Results
 
-The extracted figures are from `signoff run signoff/hulrx.toml`, where lna_core is drawn (layout/lna_core.py), extracted with its wiring
-capacitance and simulated inside the macro, and the other blocks are on their schematics. The schematic figures beside them are from
-`signoff sim signoff/hulrx.toml BENCH --schematic`, with every block on its schematic. Each figure is the worst over the corners tt,
-ss_cold, ss_hot, ff_cold and ff_hot, at the corner named. Gain is |V(RFOUT)| over the source's available voltage, into the mixer quad.
-Cex, Lg and Ls are set on the extracted core, so the schematic figures are those of a match that is not centred.
+The extracted figures are from `signoff run signoff/hulrx.toml`, where lna_core, the cascode-gate divider and the tank capacitor are
+drawn (layout/), extracted with their wiring capacitance and simulated inside the macro, and the coils are lumped models. The
+schematic figures beside them are from `signoff sim signoff/hulrx.toml BENCH --schematic`, with every block on its schematic. Each
+figure is the worst over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, at the corner named. Gain is |V(RFOUT)| over the
+source's available voltage, into the mixer quad. Cex, Lg, Ls and Ctune are set on the extracted blocks, so the schematic figures are
+those of a match and a tank that are not centred: without the drawn wiring at the gate the schematic's S11 reads -7.98 dB at ff_cold.
 
 | Figure | Extracted | Schematic | Limit |
 |---|---|---|---|
-| Voltage gain at 2.45 GHz | 18.4 dB (ss_hot), 21.7 dB at tt | 19.0 dB (ss_hot), 22.1 dB at tt | at least 11 dB |
-| Gain over 20 mismatch samples, tt | 21.6 to 21.9 dB | 21.9 to 22.2 dB | at least 11 dB |
-| Noise figure, 2.40 to 2.48 GHz | 3.58 dB (ss_hot), 2.55 dB at tt | 3.13 dB (ss_hot), 2.23 dB at tt | at most 4.5 dB |
-| Noise figure over 20 mismatch samples, ss_hot | at most 3.63 dB | at most 3.21 dB | at most 4.5 dB |
-| S11, 2.40 to 2.48 GHz | -11.7 dB (ff_hot) | -10.5 dB (ff_cold) | at most -8 dB (stretch -10 dB) |
+| Voltage gain at 2.45 GHz | 19.2 dB (ss_hot), 22.1 dB at tt | 20.3 dB (ff_hot), 22.9 dB at tt | at least 11 dB |
+| Gain over 20 mismatch samples, tt | 21.9 to 22.1 dB | 22.7 to 23.0 dB | at least 11 dB |
+| Noise figure, 2.40 to 2.48 GHz | 2.86 dB (ss_hot), 2.09 dB at tt | 2.42 dB (ss_hot), 1.79 dB at tt | at most 4.5 dB |
+| Noise figure over 20 mismatch samples, ss_hot | at most 2.91 dB | at most 2.48 dB | at most 4.5 dB |
+| S11, 2.40 to 2.48 GHz | -11.0 dB (ff_cold) | -7.98 dB (ff_cold) | at most -8 dB (stretch -10 dB) |
 | Wake-up, EN to READY | 0.368 us | 0.368 us | at most 1 us |
-| Gain error from READY on, 20 ns windows | 0.024 dB (ff_hot) | 0.017 dB (ff_hot) | at most 1 dB |
-| Settled gain of the whole macro on a -40 dBm tone | 18.4 dB (ss_hot), 21.7 dB at tt | 19.0 dB (ss_hot), 22.1 dB at tt | at least 11 dB |
-| Active power, tt | 7.91 mW | 7.91 mW | at most 10 mW |
-| Power-down current of VDD, ff_hot | 0.00033 uA | 0.0038 uA | at most 1 uA |
-| Least Edwards-Sinsky mu, 0.1 to 10 GHz | 1.012 (ff_cold, at 10 GHz) | 1.014 (ff_cold, at 10 GHz) | at least 1 |
-| IIP3, two tones at 2.445 and 2.455 GHz, tt | -0.99 dBm | -1.42 dBm | at least -12 dBm (stretch) |
-| Model gain less the transistors' gain at 2.45 GHz | 0.026 dB (ss_cold) | 0.026 dB, tt only | at most 0.5 dB |
+| Gain error from READY on, 20 ns windows | 0.021 dB (ff_hot) | 0.015 dB (ff_hot) | at most 1 dB |
+| Settled gain of the whole macro on a -40 dBm tone | 19.2 dB (ss_hot), 22.1 dB at tt | 20.3 dB (ff_hot), 22.9 dB at tt | at least 11 dB |
+| Active power, tt | 7.80 mW | 7.80 mW | at most 10 mW |
+| Power-down current of VDD, ff_hot | 0.0034 uA | 0.0038 uA | at most 1 uA |
+| Least Edwards-Sinsky mu, 0.1 to 10 GHz | 1.013 (ff_cold, at 10 GHz) | 1.014 (ff_cold, at 10 GHz) | at least 1 |
+| Least Edwards-Sinsky mu, 0.1 to 40 GHz (project row stability_wide) | 1.011 (ff_cold, at 23.9 GHz) | 1.012 (ff_cold, at 40 GHz) | at least 1 |
+| Mirror ratio with every finger at its drawn edge distances (project rows mirror_ratio_drawn and its mismatch row) | 9.56 (ss_cold) to 10.38 (ff_hot); 9.24 to 10.07 over 20 samples at tt | | 9 to 11 |
+| S12 at 2.45 GHz | -36.1 dB (ff_cold), -37.6 dB at tt | -42.3 dB (ff_hot), -45.3 dB at tt | |
+| IIP3, two tones at 2.445 and 2.455 GHz, tt | -1.44 dBm | -2.43 dBm | at least -12 dBm (stretch) |
+| Model gain less the transistors' gain at 2.45 GHz | 0.033 dB (ss_cold) | 0.031 dB (ss_cold) | at most 0.5 dB |
 
-The drawn core passes its own sign-off, `signoff run signoff/lna_core.toml` (SIGNOFF PASS): no DRC error in the kit's KLayout deck or
-in Magic's full rules, an LVS match of 103 devices and 11 ports, 440 fF of extracted wiring, and a noise figure of 3.58 dB at ss_hot
-(2.55 dB at tt) with the rest of the macro around it, against 4.5 dB. With the model, the sequencer's bench and flow and IIP3 in
-place, `signoff run signoff/hulrx.toml` ends SIGNOFF PASS, with its three planted faults caught. doc/datasheet.rst gives every figure
-with its minimum, typical and maximum over the corners, the wake-up timing against CHARGE, mismatch, the model's agreement and the
-ratings.
+Each drawn block passes its own sign-off (SIGNOFF PASS): no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS
+match, and one row on that block alone with the rest of the macro on its schematic.
+
+| Configuration | Block | Size | Extracted wiring | Row |
+|---|---|---|---|---|
+| `signoff run signoff/lna_core.toml` | M1, M2, Cex, Cb, the mirror, Rf and the switches | 86.0 x 58.6 um | 278 fF | noise figure 2.86 dB at ss_hot (at most 4.5 dB) |
+| `signoff run signoff/cascode_bias.toml` | S_div, R1, R2, Ccas | 38.0 x 70.8 um | 42.5 fF | Vds - Vdsat of M1 0.141 V at ss_hot (at least 0.1 V) |
+| `signoff run signoff/tank_capacitor.toml` | Ctune and its damping resistor | 35.5 x 41.8 um | 54.0 fF | gain 20.3 dB at ss_hot (at least 11 dB) |
+
+In lna_core the input device, its cascode and the mirror share one diffusion strip of 116 gates, with the cascode node of each pair
+a diffusion without metal and the mirror in the middle, so that M3 sees the same diffusion-edge stress as M1. The extracted
+capacitance from the cascode nodes to out is 3.5 fF and to src 4.6 fF (model bench, `signoff run signoff/hulrx.toml`). With the
+model, the sequencer's bench and flow and IIP3 in place, `signoff run signoff/hulrx.toml` ends SIGNOFF PASS, with its three planted
+faults caught. doc/datasheet.rst gives every figure with its minimum, typical and maximum over the corners, the wake-up timing
+against CHARGE, mismatch, the model's agreement and the ratings, and doc/design_review.rst the review's findings with the runs that
+cover them.
 
 The sequencer's figures are from `signoff sim signoff/hulrx.toml logic --corner tt` and `signoff sim signoff/hulrx.toml flow
 --corner tt`. The logic bench runs the RTL in Icarus, and the flow bench times the routed block on its OpenRCX extraction, with
@@ -64,9 +78,11 @@ one Liberty corner loaded at a time, propagated clocks and a derate of 0.95 earl
 | Cell area, in a 50 x 50 um die | 701 um^2 | |
 
 IIP3 is set on the schematic at tt, so its schematic figure is that of `make iip3`, recorded in doc/records/iip3.txt. In `signoff run`
-the same bench simulates the extracted core, and its row is a stretch row that gates nothing.
+the same bench simulates the extracted blocks, and its row is a stretch row that gates nothing.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
+
+![cascode_bias as drawn](doc/cascode_bias_layout.png) ![tank_capacitor as drawn](doc/tank_capacitor_layout.png)
 
 ## Operation
 
@@ -74,7 +90,7 @@ The reference current (400 uA into IREF) must be off while EN is low and at its 
 gate and cascode nodes are clamped to VSS, the mirror is cut and the divider is open. When EN is high and RST_N released, the sequencer
 synchronises EN, asserts bias_en and fast_charge, holds fast_charge for CHARGE cycles of the 32 MHz clock (counts below 4 are taken as 4)
 and asserts READY one cycle after the release. EN low clears everything at once, without the clock. The benches use CHARGE = 8.
-The least count that meets every row at every corner is 4, with READY 0.243 us after EN in the wakeup bench on the extracted core.
+The least count that meets every row at every corner is 4, with READY 0.243 us after EN in the wakeup bench with the drawn blocks extracted.
 A reference left on while EN is low flows through Rf and the gate clamp and drives the IREF pin to the reference's compliance, so the
 power-down figure holds only with IREF off.
 
