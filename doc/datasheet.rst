@@ -143,20 +143,20 @@ asynchronously, so power-down needs no clock, and an EN pulse that ends during t
      - Source
    * - 0 to 4 (taken as 4)
      - 0.219 to 0.250 us (0.243 us in the bench)
-     - 0.022 dB (ff_hot)
+     - 0.019 dB (ff_hot)
      - extracted, ``signoff sim signoff/hulrx.toml wakeup --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at charge=4``
    * - 8 (the benches' value)
      - 0.344 to 0.375 us (0.368 us in the bench)
-     - 0.024 dB (ff_hot)
+     - 0.021 dB (ff_hot)
      - extracted, ``signoff run signoff/hulrx.toml``
    * - 15
      - 0.563 to 0.594 us
      -
      - from the count, not simulated
 
-The least CHARGE that meets every row at every corner is 4, the floor of the count. At CHARGE = 4 the wakeup bench on the extracted
-core reads READY at 0.243 us at every corner, a gain error of 0.004 to 0.022 dB from READY on, a gate move of 0.13 to 0.95 mV from the
-release to READY, and a settled gain of 18.37 dB (ss_hot) to 21.74 dB (tt). The ranges of EN to READY in the table are the whole
+The least CHARGE that meets every row at every corner is 4, the floor of the count. At CHARGE = 4 the wakeup bench with the drawn
+blocks extracted reads READY at 0.243 us at every corner, a gain error of 0.005 to 0.019 dB from READY on, a gate move of 0.15 to
+0.95 mV from the release to READY, and a settled gain of 19.21 dB (ss_hot) to 22.06 dB (tt). The ranges of EN to READY in the table are the whole
 phase range of EN against the clock. A larger count buys nothing at these corners, and is kept for a slower reference.
 
 The reference may come on at any time from EN rising to 100 ns later. A reference that is already at full current when bias_en asserts

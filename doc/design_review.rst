@@ -79,8 +79,8 @@ the coils, the fast-charge switch's own bench and the drivers on their schematic
      - minor
      - Counts below 4 are taken as 4. The datasheet gives the least count that meets the rows at every corner.
      - the sequencer's self-checking bench (every CHARGE from 0 to 15), and the wakeup bench at CHARGE = 4.
-     - logic bench, no failure in 1419 checks (``signoff run signoff/hulrx.toml``). Wakeup at CHARGE = 4 on the extracted core
-       (``signoff sim signoff/hulrx.toml wakeup --at charge=4``, every corner): READY at 0.243 us, gain error at most 0.022 dB (ff_hot),
+     - logic bench, no failure in 1419 checks (``signoff run signoff/hulrx.toml``). Wakeup at CHARGE = 4 with the drawn blocks extracted
+       (``signoff sim signoff/hulrx.toml wakeup --at charge=4``, every corner): READY at 0.243 us, gain error at most 0.019 dB (ff_hot),
        so the least count is 4.
    * - R10
      - Dropping bias_en needed clock edges, so a radio that stops the clock first keeps 4 mA flowing. Reset released with EN high must
