@@ -55,7 +55,7 @@ the coils, the fast-charge switch's own bench and the drivers on their schematic
      - serious
      - Stability moves to the second issue and IIP3 to the third. No planted fault is aimed at wakeup.
      - ``.ci/run`` prints the time of each step.
-     - ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with the model, logic, flow and iip3 benches in: install 4 s, build (sequencer and layout) 1 s, tests 32 s, ``signoff run signoff/hulrx.toml`` 494 s, ``signoff run signoff/lna_core.toml`` 8 s, 539 s in all. One wakeup run takes 6.2 to 7.6 min a corner on one core at the 5 ps step of T1, the flow about 1 min and the iip3 bench about 3 min.
+     - ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with three drawn blocks and the model, mirror_drawn, logic, flow and iip3 benches in: install 5 s, build (sequencer and layouts) 1 s, tests 31 s, ``signoff run signoff/hulrx.toml`` 559 s, ``signoff run`` of lna_core, cascode_bias and tank_capacitor 7, 4 and 3 s, 610 s in all. One wakeup run takes 6.2 to 7.6 min a corner on one core at the 5 ps step of T1, the flow about 1 min and the iip3 bench about 3 min.
    * - R6
      - Lg sized without Cb resonates near 2.64 GHz.
      - minor
