@@ -202,6 +202,11 @@ via rows. The extraction now holds 13.9 fF from out to src, 5.1 fF from out to r
 out and src (hand Magic runs with signoff's script on the drawing), and S12 is -37.6 dB at tt and -36.1 dB at ff_cold. What
 remains comes from interleaving src and out strips 0.88 um apart, which stacking requires.
 
+**Licons lost on the contacted strips.** After the first out strip, every later strip of the amplifier strip carried licons only on
+its upper part, where out's met1 starts, because the script reused the list of contact rows for out's shortened metal. LVS and
+DRC passed, and the extraction, which holds capacitance only, was the same to the last fF (``signoff extract`` before and after).
+Fix: the contact rows and out's metal rows are separate lists.
+
 **Gate buses 53 um long.** The rfg buses at both ends of the strip are 0.39 um met1 lines, about 17 ohm end to end. Fix: a met4
 strap over each, with a via stack every 2.2 um, and met4 risers to the bus above the guard ring. Rg is 6.6 ohm from the drawn gate
 (``python3 design/size_lna.py``).
