@@ -21,7 +21,7 @@ xcore gate_input src casg rfout iref bias_en bias_en_b fast_charge fast_charge_b
 
 * 1.3 nh, with cex at 9 by 9 um and lg at 6.9 nh, set on the extracted core:
 * a smaller cex lowers the noise figure at ss_hot (3.65 db with the 13 um cex
-* of the equations, 2.88 db here), and this ls holds the real part at the
+* of the equations, 2.86 db here), and this ls holds the real part at the
 * source plane near 30 ohm at the fast corners, so that s11 stays below -8 db
 * over lg within 10 %
 xls src vss coil l=1.3n q=8

@@ -2,7 +2,7 @@
 .subckt tank_capacitor out vss
 
 * 2.08 pf, set on the extracted macro so that the gain peaks at 2.45 ghz at
-* tt, which puts the slow and fast corners' peaks 120 mhz either side
+* tt, which puts the peaks at ss_hot and ff_hot 125 and 135 mhz either side
 xctune out tune_bottom sky130_fd_pr__cap_mim_m3_1 w=32.1 l=32.1
 
 * 0.5 ohm damps the tank out of band, which lifts the least mu at 10 ghz

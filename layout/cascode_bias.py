@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from drawing import Canvas, Mos, db, implants, poly_resistor, stack, tap_box, tap_ring, write
+from drawing import Canvas, Mos, implants, poly_resistor, stack, tap_box, vss_ring, write
 
 # divider resistors, res_high_po 0.69 um wide
 R1_LENGTH = 22.6
@@ -73,15 +73,7 @@ def main():
     canvas = Canvas()
     r2_vss = draw(canvas)
 
-    box = db.Region()
-    for name in ("diff", "poly", "met1", "met2", "met3", "met4"):
-        box += canvas.region(name)
-    bounds = box.bbox()
-    margin = 1.4
-    ring = (bounds.left / 1000 - margin, bounds.bottom / 1000 - margin,
-            bounds.right / 1000 + margin, bounds.top / 1000 + margin)
-    tap_ring(canvas, *ring)
-    canvas.label("met1.label", "vss", ring[0] + 0.3, ring[1] + 0.3, pin=(ring[0], ring[1], ring[0] + 2.0, ring[1] + 0.6))
+    ring = vss_ring(canvas)
 
     # r2 to the ring at the top, the bottom plate of ccas to it at the bottom
     canvas.rect("met1", r2_vss[0], r2_vss[1], r2_vss[2], ring[3])

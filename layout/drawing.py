@@ -274,6 +274,18 @@ def implants(canvas):
     canvas.shapes["nwell"] = closed(canvas.region("nwell"), 1.27)
 
 
+# p tap ring 1.4 um outside every drawn shape, or with its bottom at bottom, and the vss port on it
+def vss_ring(canvas, bottom=None, margin=1.4):
+    box = db.Region()
+    for name in ("diff", "poly", "met1", "met2", "met3", "met4"):
+        box += canvas.region(name)
+    bounds = box.bbox()
+    low = bounds.bottom / 1000 - margin if bottom is None else bottom
+    ring = (bounds.left / 1000 - margin, low, bounds.right / 1000 + margin, bounds.top / 1000 + margin)
+    tap_ring(canvas, *ring)
+    canvas.label("met1.label", "vss", ring[0] + 0.3, ring[1] + 0.3, pin=(ring[0], ring[1], ring[0] + 2.0, ring[1] + 0.6))
+    return ring
+
 # the cell with its shapes, labels and outline, written as GDS
 def write(canvas, name, ring, output):
     layers = kit_layers()

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from drawing import (CUTS, SD, Canvas, Mos, centred, db, implants, nm, poly_resistor, stack, tap_box, tap_ring,
+from drawing import (CUTS, SD, Canvas, Mos, centred, implants, poly_resistor, stack, tap_box, tap_ring, vss_ring,
                      write)
 
 OUTPUT = Path("build/layout/lna_core.gds")
@@ -397,15 +397,7 @@ def draw(canvas):
 def main():
     canvas = Canvas()
     ring_y = draw(canvas)
-    box = db.Region()
-    for name in ("diff", "poly", "met1", "met2", "met3", "met4"):
-        box += canvas.region(name)
-    bounds = box.bbox()
-    margin = 1.4
-    ring = (bounds.left / 1000 - margin, ring_y, bounds.right / 1000 + margin, bounds.top / 1000 + margin)
-    tap_ring(canvas, *ring)
-    canvas.label("met1.label", "vss", ring[0] + 0.3, ring[1] + 0.3,
-                 pin=(ring[0], ring[1], ring[0] + 2.0, ring[1] + 0.6))
+    ring = vss_ring(canvas, bottom=ring_y)
     implants(canvas)
     write(canvas, "lna_core", ring, OUTPUT)
 

@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from drawing import Canvas, db, implants, stack, tap_box, tap_ring, write
+from drawing import Canvas, implants, stack, vss_ring, write
 
 # ctune, square plate
 PLATE_WIDTH = 32.1
@@ -49,19 +49,10 @@ def draw(canvas):
 def main():
     canvas = Canvas()
     vss_head, body = draw(canvas)
-    box = db.Region()
-    for name in ("met1", "met3", "met4"):
-        box += canvas.region(name)
-    bounds = box.bbox()
-    margin = 1.4
-    ring = (bounds.left / 1000 - margin, bounds.bottom / 1000 - margin,
-            bounds.right / 1000 + margin, bounds.top / 1000 + margin)
-    tap_ring(canvas, *ring)
+    ring = vss_ring(canvas)
 
     # far head of rdamp straight down onto the ring
     canvas.rect("met1", vss_head + 0.2, ring[1], vss_head + 1.6, body[1])
-    canvas.label("met1.label", "vss", ring[0] + 0.3, ring[1] + 0.3,
-                 pin=(ring[0], ring[1], ring[0] + 2.0, ring[1] + 0.6))
     implants(canvas)
 
     write(canvas, "tank_capacitor", ring, OUTPUT)
