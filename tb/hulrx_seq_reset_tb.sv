@@ -3,6 +3,7 @@
 module reset_startup #(
     parameter int Charge = 0,
     parameter int EnMode = 0,
+    parameter int GainMode = 0,
     parameter int ClockMode = 0
 ) (
     output int   unknowns,
@@ -20,19 +21,23 @@ module reset_startup #(
   logic       clock_on = 1'b0;
   logic       rst_n;
   logic       en;
+  logic       low_gain;
   logic [3:0] charge;
   logic       bias_en;
   logic       fast_charge;
   logic       ready;
+  logic       low_gain_en;
 
   hulrx_seq dut (
       .clk(clk),
       .rst_n(rst_n),
       .en(en),
+      .low_gain(low_gain),
       .charge(charge),
       .bias_en(bias_en),
       .fast_charge(fast_charge),
-      .ready(ready)
+      .ready(ready),
+      .low_gain_en(low_gain_en)
   );
 
   initial begin
@@ -79,11 +84,30 @@ module reset_startup #(
     rst_n = 1'b1;
   end
 
+  // low_gain modes: low, high, unknown in reset then high, toggling across
+  // the release out of step with the clock
+  initial begin
+    #AssertAt;
+    case (GainMode)
+      0: low_gain = 1'b0;
+      1: low_gain = 1'b1;
+      default: low_gain = 1'bx;
+    endcase
+    #(100.0 - AssertAt);
+    if (GainMode == 2) low_gain = 1'b1;
+    if (GainMode == 3) begin
+      low_gain = 1'b0;
+      #(ReleaseAt - 150.0);
+      repeat (12) #23 low_gain = !low_gain;
+    end
+  end
+
   task automatic sample;
     checks++;
     if (bias_en === 1'bx || bias_en === 1'bz) unknowns++;
     if (fast_charge === 1'bx || fast_charge === 1'bz) unknowns++;
     if (ready === 1'bx || ready === 1'bz) unknowns++;
+    if (low_gain_en === 1'bx || low_gain_en === 1'bz) unknowns++;
   endtask
 
   // samples on a grid from the reset on, and after every output change
@@ -96,7 +120,7 @@ module reset_startup #(
     done = 1'b1;
   end
 
-  always @(bias_en or fast_charge or ready) begin
+  always @(bias_en or fast_charge or ready or low_gain_en) begin
     #0.1;
     if ($realtime > AssertAt && !done) sample();
   end
@@ -107,8 +131,9 @@ module hulrx_seq_reset_tb;
 
   localparam int Charges = 16;
   localparam int EnModes = 5;
+  localparam int GainModes = 4;
   localparam int ClockModes = 3;
-  localparam int Startups = Charges * EnModes * ClockModes;
+  localparam int Startups = Charges * EnModes * GainModes * ClockModes;
 
   logic [Startups-1:0] done;
   logic [32*Startups-1:0] unknowns;
@@ -118,7 +143,8 @@ module hulrx_seq_reset_tb;
     reset_startup #(
         .Charge(index % Charges),
         .EnMode((index / Charges) % EnModes),
-        .ClockMode(index / (Charges * EnModes))
+        .GainMode((index / (Charges * EnModes)) % GainModes),
+        .ClockMode(index / (Charges * EnModes * GainModes))
     ) power_up (
         .unknowns(unknowns[32*index+:32]),
         .checks(checks[32*index+:32]),
@@ -135,8 +161,9 @@ module hulrx_seq_reset_tb;
     total_checks = 0;
     for (int index = 0; index < Startups; index++) begin
       if (unknowns[32*index+:32] != 0)
-        $display("FAIL start-up %0d (charge %0d, en mode %0d, clock mode %0d): %0d unknown samples",
-                 index, index % Charges, (index / Charges) % EnModes, index / (Charges * EnModes),
+        $display("FAIL start-up %0d (charge %0d, modes en %0d gain %0d clock %0d): %0d unknowns",
+                 index, index % Charges, (index / Charges) % EnModes,
+                 (index / (Charges * EnModes)) % GainModes, index / (Charges * EnModes * GainModes),
                  unknowns[32*index+:32]);
       total_unknowns += unknowns[32*index+:32];
       total_checks += checks[32*index+:32];
@@ -145,7 +172,7 @@ module hulrx_seq_reset_tb;
       $display("FAIL no output was sampled");
       total_unknowns++;
     end
-    $display("%0d start-ups, %0d samples of three outputs", Startups, total_checks);
+    $display("%0d start-ups, %0d samples of four outputs", Startups, total_checks);
     $display("reset_unknowns = %0d", total_unknowns);
     $finish;
   end
