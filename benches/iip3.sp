@@ -5,6 +5,7 @@ hulrx two-tone third-order intercept at 2.445 and 2.455 GHz, analog macro awake
 .include awake_controls.sp
 
 .param vdd=1.8 vdd_ao=1.8
+.param low_gain_mode=0
 
 * power of each tone available from the 50 ohm source
 .param tone_dbm=-45
@@ -12,14 +13,14 @@ hulrx two-tone third-order intercept at 2.445 and 2.455 GHz, analog macro awake
 
 * supply, control levels and reference, macro awake
 vvdd vdd 0 {vdd}
-xcontrols vdd iref bias_en bias_en_b fast_charge fast_charge_b awake_controls
+xcontrols vdd iref bias_en bias_en_b fast_charge fast_charge_b low_gain awake_controls
 
 * two tones in series behind the one 50 ohm source
 vtone_low emf tone_between 0 sin(0 {tone_emf} 2.445g)
 vtone_high tone_between 0 sin(0 {tone_emf} 2.455g)
 xsource emf plane rfin rf_source
 
-xdut rfin rfout iref bias_en bias_en_b fast_charge fast_charge_b vdd 0 hulrx_analog
+xdut rfin rfout iref bias_en bias_en_b fast_charge fast_charge_b low_gain vdd 0 hulrx_analog
 
 * mixer quad on rfout
 vlo lo 0 0.9

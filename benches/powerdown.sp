@@ -14,7 +14,7 @@ vreference_supply reference_supply 0 pwl(0 0 200n {vdd})
 xsource 0 source rfin rf_source
 
 * macro
-xdut rfin rfout iref clk rst_n en charge0 charge1 charge2 charge3 ready vdd vdd_ao 0 hulrx
+xdut rfin rfout iref clk rst_n en low_gain charge0 charge1 charge2 charge3 ready vdd vdd_ao 0 hulrx
 
 * mixer quad on rfout
 vlo lo 0 0.9
@@ -26,6 +26,9 @@ rclock clock_source clk 100
 vreset reset_source 0 pwl(0 0 400n 0 400.2n {vdd_ao})
 rreset reset_source rst_n 100
 renable en 0 100
+
+* high gain
+rlow_gain low_gain 0 1k
 
 * charge = 8
 rcharge3 vdd_ao charge3 1k

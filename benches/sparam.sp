@@ -1,20 +1,21 @@
-hulrx small-signal gain and input match into the mixer quad
+hulrx small-signal gain and input match into the mixer quad, high and low gain
 .include ../circuits/hulrx_analog.sp
 .include mixer_quad.sp
 .include rf_source.sp
 .include awake_controls.sp
 
 .param vdd=1.8 vdd_ao=1.8
+.param low_gain_mode=0
 
 * supply, control levels and reference, macro awake
 vvdd vdd 0 {vdd}
-xcontrols vdd iref bias_en bias_en_b fast_charge fast_charge_b awake_controls
+xcontrols vdd iref bias_en bias_en_b fast_charge fast_charge_b low_gain awake_controls
 
 * 50 ohm source at 290 K through the off-chip lg
 vsource emf 0 dc 0 ac 1
 xsource emf plane rfin rf_source
 
-xdut rfin rfout iref bias_en bias_en_b fast_charge fast_charge_b vdd 0 hulrx_analog
+xdut rfin rfout iref bias_en bias_en_b fast_charge fast_charge_b low_gain vdd 0 hulrx_analog
 
 * mixer quad on rfout
 vlo lo 0 0.9
@@ -46,6 +47,12 @@ ac lin 1981 0.1g 10g
 set wr_vecnames
 set wr_singlescale
 wrdata sparam.dat v(plane) v(rfout)
+
+* low gain, the same sweep
+alterparam low_gain_mode=1
+reset
+ac lin 1981 0.1g 10g
+wrdata sparam_low.dat v(plane) v(rfout)
 .endc
 
 .end

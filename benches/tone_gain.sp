@@ -5,17 +5,18 @@ hulrx tone gain of a -40 dBm 2.45 GHz transient against the .ac gain, analog mac
 .include awake_controls.sp
 
 .param vdd=1.8 vdd_ao=1.8
+.param low_gain_mode=0
 
 * supply, control levels and reference, macro awake
 vvdd vdd 0 {vdd}
-xcontrols vdd iref bias_en bias_en_b fast_charge fast_charge_b awake_controls
+xcontrols vdd iref bias_en bias_en_b fast_charge fast_charge_b low_gain awake_controls
 
 * one source for both analyses: the wakeup tone, -40 dBm available from
 * 50 ohm at 290 K, and unit ac
 vsource emf 0 dc 0 ac 1 sin(0 {2*sqrt(2*50*1e-7)} 2.45g)
 xsource emf plane rfin rf_source
 
-xdut rfin rfout iref bias_en bias_en_b fast_charge fast_charge_b vdd 0 hulrx_analog
+xdut rfin rfout iref bias_en bias_en_b fast_charge fast_charge_b low_gain vdd 0 hulrx_analog
 
 * mixer quad on rfout
 vlo lo 0 0.9

@@ -15,7 +15,7 @@ vsource emf 0 sin(0 {2*sqrt(2*50*1e-7)} 2.45g)
 xsource emf source rfin rf_source
 
 * macro
-xdut rfin rfout iref clk rst_n en charge0 charge1 charge2 charge3 ready vdd vdd_ao 0 hulrx
+xdut rfin rfout iref clk rst_n en low_gain charge0 charge1 charge2 charge3 ready vdd vdd_ao 0 hulrx
 
 * mixer quad on rfout
 vlo lo 0 0.9
@@ -28,6 +28,11 @@ vreset reset_source 0 pwl(0 0 50n 0 50.2n {vdd_ao})
 rreset reset_source rst_n 100
 venable enable_source 0 pwl(0 0 200n 0 200.2n {vdd_ao})
 renable enable_source en 100
+
+* low_gain pin strapped through 1k, high gain unless a run sets low_gain_pin
+.param low_gain_pin=0
+vlow_gain low_gain_level 0 {vdd_ao*low_gain_pin}
+rlow_gain low_gain_level low_gain 1k
 
 * charge pins strapped through 1k, 8 unless a run sets charge
 .param charge=8

@@ -1,12 +1,13 @@
-* hulrx analog macro: core, degeneration coil, cascode bias, tank, pad and wire loads
+* hulrx analog macro: core, degeneration coil, low-gain network, cascode bias, tank, pad and wire loads
 .include coil.sp
 .include fast_charge_switch.sp
 .include lna_core.sp
+.include low_gain_network.sp
 .include cascode_bias.sp
 .include tank_capacitor.sp
 .include tank.sp
 
-.subckt hulrx_analog rfin rfout iref bias_en bias_en_b fast_charge fast_charge_b vdd vss
+.subckt hulrx_analog rfin rfout iref bias_en bias_en_b fast_charge fast_charge_b low_gain vdd vss
 
 * pad and its wiring
 cpad rfin vss 150f
@@ -26,6 +27,9 @@ xcore gate_input src casg rfout iref bias_en bias_en_b fast_charge fast_charge_b
 * over lg within 10 %
 xls src vss coil l=1.3n q=8
 
+* low-gain network beside the core, on the gate input and on src
+xlow_gain gate_input src low_gain vss low_gain_network
+
 xcascode_bias casg bias_en_b vdd vss cascode_bias
 xtank rfout vdd vss tank
 
@@ -35,6 +39,10 @@ xtank rfout vdd vss tank
 cwire_gate_input gate_input vss 5f
 * strap to ls
 cwire_src src vss 10f
+* straps from the core to the low-gain network, and its control line
+cwire_low_gain_input gate_input vss 3f
+cwire_low_gain_src src vss 5f
+cwire_low_gain low_gain vss 10f
 * line from the tank to the mixer
 cwire_rfout rfout vss 10f
 * strap from the divider to the core

@@ -65,6 +65,12 @@ HIGH_PO_W_UM = 0.69
 # s_div, pfet 20/0.5, at tt and the divider's 45 ua
 S_DIV_ON = 480.0
 
+# low gain: cs across the built ls resonates this far above the band, which
+# raises the source impedance about four times at 2.45 ghz and keeps the
+# capacitive side of the resonance out of band
+L_S_BUILT = 1.3e-9
+CS_RESONANCE_RATIO = 1.14
+
 # estimated wire loads in hulrx_analog
 C_WIRE_GATE_INPUT = 40e-15
 C_WIRE_RFOUT = 30e-15
@@ -299,6 +305,10 @@ def main():
     show("c_output_f", c_output)
     show("c_tune_f", c_tune)
     show("c_tune_side_um", mim_side_um(c_tune))
+    c_s = 1 / ((CS_RESONANCE_RATIO * OMEGA0)**2 * L_S_BUILT)
+    show("c_s_low_gain_f", c_s)
+    show("c_s_side_um", mim_side_um(c_s))
+    show("z_source_low_gain_ohm", OMEGA0 * L_S_BUILT / (1 - OMEGA0**2 * L_S_BUILT * c_s))
     show("rf_l_um", high_po_length_um(20e3))
     show("r1_l_um", high_po_length_um(R2 * (1 - CASG_RATIO) / CASG_RATIO - S_DIV_ON))
     show("r2_l_um", high_po_length_um(R2))
