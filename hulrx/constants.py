@@ -34,7 +34,9 @@ TRANSIENT_STEP = 5e-12
 
 # data files and vectors written by the benches
 SPARAM_FILE = "sparam.dat"
+SPARAM_LOW_FILE = "sparam_low.dat"
 NOISE_FILE = "noise.dat"
+NOISE_LOW_FILE = "noise_low.dat"
 WAKEUP_FILE = "wakeup.dat"
 TONE_FILE = "tone_gain.dat"
 TONE_AC_FILE = "tone_gain_ac.dat"
@@ -50,6 +52,8 @@ STABILITY_BAND = (0.1e9, 10e9)
 STABILITY_WIDE_BAND = (0.1e9, 40e9)
 STABILITY_PORT1_FILE = "stability_port1.dat"
 STABILITY_PORT2_FILE = "stability_port2.dat"
+STABILITY_LOW_PORT1_FILE = "stability_low_port1.dat"
+STABILITY_LOW_PORT2_FILE = "stability_low_port2.dat"
 
 # two-tone intercept: tones 10 MHz apart about 2.45 GHz, so that the tones
 # and both third-order products are whole multiples of 5 MHz and a 200 ns
@@ -67,3 +71,28 @@ FUND_SLOPE_TOLERANCE = 0.05
 IM3_SLOPE_TOLERANCE = 0.2
 IIP3_LEVEL_FILES = ("iip3_level1.dat", "iip3_level2.dat", "iip3_level3.dat")
 EMF = "v(emf)"
+
+# single-tone compression, one file a level in each mode
+COMPRESSION_LEVEL_FILE = "compression_{mode}_{index}.dat"
+COMPRESSION_AC_FILE = "compression_ac_{mode}.dat"
+COMPRESSION_MIN_LEVELS = 3
+COMPRESSION_MIN_SPACING_DB = 0.1
+COMPRESSION_SETTLED_DB = 0.05
+COMPRESSION_POINT_DB = -1.0
+TONE_SOURCE_IMPURITY = 1e-3
+DRAIN_SOURCE = ("m1_vds", "m2_vds", "s_cs_vds", "s_sh_vds")
+DRAIN_SOURCE_LIMIT_V = 1.98
+DRAIN_SOURCE_LEVEL_DBM = -10.0
+DRAIN_SOURCE_STRONG_DBM = -5.0
+DRAIN_SOURCE_LEVEL_TOLERANCE_DB = 0.5
+
+# gain-mode switch of the awake macro on the wake-up tone
+MODE_SWITCH_FILE = "mode_switch.dat"
+LOW_GAIN = "v(low_gain)"
+MODE_WINDOW_OFFSETS = 20
+MODE_SETTLE_DB = 1.0
+
+# The gain before an edge is read only up to where the pin leaves the last
+# tenth of the supply at its old level, because the switches start to move
+# before the pin reaches half supply.
+MODE_EDGE_FRACTION = 0.1

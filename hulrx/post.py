@@ -1,12 +1,13 @@
 import argparse
 import os
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
-from hulrx import constants, measure, two_tone
-from hulrx.errors import MeasurementError
+from hulrx import constants, gain_switch, large_signal, measure, two_tone
+from hulrx.errors import MeasurementError, WrdataError
 from hulrx.figures import print_figures
 from hulrx.wrdata import read_wrdata
 
@@ -39,42 +40,78 @@ def _scale(table, expected):
     return table.scale
 
 
-def sparam(folder):
-    table = read_wrdata(folder / constants.SPARAM_FILE, required=[constants.PLANE, constants.RFOUT])
-    frequency = _scale(table, "frequency")
-    for name in (constants.PLANE, constants.RFOUT):
+@contextmanager
+def _naming(path):
+    """Give a measurement's failure the name of the file it was read from."""
+    try:
+        yield
+    except WrdataError:
+        raise
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
+def _ac_run(path, names=(constants.PLANE, constants.RFOUT)):
+    table = read_wrdata(path, required=names)
+    _scale(table, "frequency")
+    for name in names:
         if not np.iscomplexobj(table[name]):
             raise MeasurementError(f"{table.path}: {name} is real, expected the complex .ac vector")
+    return table
 
-    s11_db = measure.reflection_db(table[constants.PLANE], constants.AC_EMF)
-    gain = measure.gain_db(table[constants.RFOUT], constants.AC_EMF)
-    s11_max, _ = measure.worst_in_band(frequency, s11_db, worst="max")
+
+def _transient(path, names):
+    table = read_wrdata(path, required=names)
+    _scale(table, "time")
+    if any(np.iscomplexobj(table[name]) for name in names):
+        raise MeasurementError(f"{table.path}: a transient vector is complex")
+    return table
+
+
+def _gain_and_match(path):
+    table = _ac_run(path)
+    with _naming(table.path):
+        s11_db = measure.reflection_db(table[constants.PLANE], constants.AC_EMF)
+        gain = measure.gain_db(table[constants.RFOUT], constants.AC_EMF)
+        s11_max, _ = measure.worst_in_band(table.scale, s11_db, worst="max")
+        return measure.value_at(table.scale, gain, constants.GAIN_FREQUENCY), s11_max
+
+
+def sparam(folder):
+    gain, s11_max = _gain_and_match(folder / constants.SPARAM_FILE)
+    gain_low, s11_low_max = _gain_and_match(folder / constants.SPARAM_LOW_FILE)
     return {
-        "gain_db": measure.value_at(frequency, gain, constants.GAIN_FREQUENCY),
+        "gain_db": gain,
         "s11_max_db": s11_max,
+        "gain_low_db": gain_low,
+        "s11_low_max_db": s11_low_max,
+        "gain_step_db": gain - gain_low,
     }
 
 
-def noise(folder):
-    table = read_wrdata(folder / constants.NOISE_FILE, required=[constants.INOISE])
+def _nf_max(path):
+    table = read_wrdata(path, required=[constants.INOISE])
     frequency = _scale(table, "frequency")
     if np.iscomplexobj(table[constants.INOISE]):
         raise MeasurementError(f"{table.path}: {constants.INOISE} is complex, expected a real density")
 
-    nf_db = measure.noise_figure_db(table[constants.INOISE])
-    nf_max, _ = measure.worst_in_band(frequency, nf_db, worst="max")
-    return {"nf_max_db": nf_max}
+    with _naming(table.path):
+        nf_db = measure.noise_figure_db(table[constants.INOISE])
+        nf_max, _ = measure.worst_in_band(frequency, nf_db, worst="max")
+    return nf_max
+
+
+def noise(folder):
+    return {
+        "nf_max_db": _nf_max(folder / constants.NOISE_FILE),
+        "nf_low_max_db": _nf_max(folder / constants.NOISE_LOW_FILE),
+    }
 
 
 def wakeup(folder):
     vdd = supply()
-    names = [constants.RFOUT, constants.EN, constants.READY]
-    table = read_wrdata(folder / constants.WAKEUP_FILE, required=names)
-    time = _scale(table, "time")
-    if any(np.iscomplexobj(table[name]) for name in names):
-        raise MeasurementError(f"{table.path}: a transient vector is complex")
-
-    result = measure.wakeup(time, table[constants.RFOUT], table[constants.EN], table[constants.READY], vdd)
+    table = _transient(folder / constants.WAKEUP_FILE, [constants.RFOUT, constants.EN, constants.READY])
+    result = measure.wakeup(table.scale, table[constants.RFOUT], table[constants.EN], table[constants.READY], vdd)
     return {
         "ready_us": result.ready_us,
         "gain_error_db": result.gain_error_db,
@@ -82,31 +119,42 @@ def wakeup(folder):
     }
 
 
-def _port_run(path):
-    table = read_wrdata(path, required=[constants.PLANE, constants.RFOUT])
-    _scale(table, "frequency")
-    for name in (constants.PLANE, constants.RFOUT):
-        if not np.iscomplexobj(table[name]):
-            raise MeasurementError(f"{table.path}: {name} is real, expected the complex .ac vector")
-    return table
-
-
-def stability(folder):
-    port1 = _port_run(folder / constants.STABILITY_PORT1_FILE)
-    port2 = _port_run(folder / constants.STABILITY_PORT2_FILE)
+def _mu(folder, port1_name, port2_name):
+    """Frequency, Edwards-Sinsky mu and S12 in dB of one pair of port runs."""
+    port1 = _ac_run(folder / port1_name)
+    port2 = _ac_run(folder / port2_name)
     if len(port1) != len(port2) or not np.array_equal(port1.scale, port2.scale):
         raise MeasurementError(f"{port1.path} and {port2.path} are not on one frequency sweep")
     frequency = port1.scale
 
-    s = measure.two_port(port1[constants.PLANE], port1[constants.RFOUT], port2[constants.PLANE], port2[constants.RFOUT])
-    measure.check_forward(frequency, s)
-    measure.check_driven(frequency, s)
-    mu = measure.edwards_sinsky_mu(s)
+    with _naming(f"{port1.path} and {port2.path}"):
+        s = measure.two_port(port1[constants.PLANE], port1[constants.RFOUT],
+                             port2[constants.PLANE], port2[constants.RFOUT])
+        measure.check_forward(frequency, s)
+        measure.check_driven(frequency, s)
+        mu = measure.edwards_sinsky_mu(s)
+    return frequency, mu, 20.0 * np.log10(np.abs(s[:, 0, 1]))
+
+
+def stability(folder):
+    frequency, mu, s12_db = _mu(folder, constants.STABILITY_PORT1_FILE, constants.STABILITY_PORT2_FILE)
     mu_min, where = measure.worst_in_band(frequency, mu, band=constants.STABILITY_BAND, worst="min")
     mu_min_wide, where_wide = measure.worst_in_band(frequency, mu, band=constants.STABILITY_WIDE_BAND, worst="min")
-    s12_db = measure.value_at(frequency, 20.0 * np.log10(np.abs(s[:, 0, 1])), constants.GAIN_FREQUENCY)
-    return {"mu_min": mu_min, "mu_min_ghz": where / 1e9, "mu_min_wide": mu_min_wide, "mu_min_wide_ghz": where_wide / 1e9,
-            "s12_db": s12_db}
+
+    frequency_low, mu_low, s12_low_db = _mu(folder, constants.STABILITY_LOW_PORT1_FILE,
+                                            constants.STABILITY_LOW_PORT2_FILE)
+    mu_low_min, where_low = measure.worst_in_band(frequency_low, mu_low, band=constants.STABILITY_WIDE_BAND,
+                                                  worst="min")
+    return {
+        "mu_min": mu_min,
+        "mu_min_ghz": where / 1e9,
+        "mu_min_wide": mu_min_wide,
+        "mu_min_wide_ghz": where_wide / 1e9,
+        "s12_db": measure.value_at(frequency, s12_db, constants.GAIN_FREQUENCY),
+        "mu_min_wide_low": mu_low_min,
+        "mu_min_wide_low_ghz": where_low / 1e9,
+        "s12_low_db": measure.value_at(frequency_low, s12_low_db, constants.GAIN_FREQUENCY),
+    }
 
 
 def tone_gain(folder):
@@ -130,14 +178,9 @@ def tone_gain(folder):
 def iip3_levels(folder):
     levels = []
     for name in constants.IIP3_LEVEL_FILES:
-        table = read_wrdata(folder / name, required=[constants.RFOUT, constants.EMF])
-        time = _scale(table, "time")
-        if any(np.iscomplexobj(table[vector]) for vector in (constants.RFOUT, constants.EMF)):
-            raise MeasurementError(f"{table.path}: a transient vector is complex")
-        try:
-            levels.append(two_tone.level(time, table[constants.RFOUT], table[constants.EMF]))
-        except MeasurementError as error:
-            raise MeasurementError(f"{table.path}: {error}") from None
+        table = _transient(folder / name, [constants.RFOUT, constants.EMF])
+        with _naming(table.path):
+            levels.append(two_tone.level(table.scale, table[constants.RFOUT], table[constants.EMF]))
     return levels
 
 
@@ -152,6 +195,85 @@ def iip3(folder):
     }
 
 
+def _level_paths(folder, mode, minimum=constants.COMPRESSION_MIN_LEVELS):
+    """Level files of one mode in index order, numbered from 1 without a gap."""
+    def name(index):
+        return constants.COMPRESSION_LEVEL_FILE.format(mode=mode, index=index)
+
+    prefix, suffix = name("*").split("*")
+    found = [path.name[len(prefix):len(path.name) - len(suffix)] for path in folder.glob(name("*"))]
+    indices = sorted(int(index) for index in found if index.isdigit())
+    expected = list(range(1, len(indices) + 1))
+    if indices != expected:
+        missing = min(set(expected) - set(indices))
+        raise MeasurementError(f"{folder / name(missing)}: missing, while a later level of {mode} gain was written")
+    if len(indices) < minimum:
+        raise MeasurementError(
+            f"{folder / name(len(indices) + 1)}: missing, {len(indices)} levels of {mode} gain, at least {minimum} are needed"
+        )
+    return [folder / name(index) for index in expected]
+
+
+def compression_levels(folder, mode):
+    levels = []
+    names = [constants.RFOUT, constants.EMF, *constants.DRAIN_SOURCE]
+    for path in _level_paths(folder, mode):
+        table = _transient(path, names)
+        with _naming(table.path):
+            drain_source = [table[name] for name in constants.DRAIN_SOURCE]
+            levels.append(large_signal.level(table.scale, table[constants.RFOUT], table[constants.EMF], drain_source))
+    with _naming(f"{mode} gain"):
+        return large_signal.sweep(levels)
+
+
+def _ac_tone_gain(path):
+    table = _ac_run(path, names=(constants.RFOUT,))
+    with _naming(table.path):
+        gain = measure.gain_db(table[constants.RFOUT], constants.AC_EMF)
+        return measure.value_at(table.scale, gain, constants.TONE_FREQUENCY)
+
+
+def compression(folder):
+    ac_high = _ac_tone_gain(folder / constants.COMPRESSION_AC_FILE.format(mode="high"))
+    ac_low = _ac_tone_gain(folder / constants.COMPRESSION_AC_FILE.format(mode="low"))
+    high = compression_levels(folder, "high")
+    low = compression_levels(folder, "low")
+
+    with _naming("high gain"):
+        p1db_high = large_signal.compression_point(high)
+        high_limit = large_signal.drain_source_limit(high)
+    with _naming("low gain"):
+        p1db_low = large_signal.compression_point(low)
+        vds_peak_low = large_signal.nearest_level(low, constants.DRAIN_SOURCE_LEVEL_DBM).drain_source_peak_v
+        vds_peak_low_strong = large_signal.nearest_level(low, constants.DRAIN_SOURCE_STRONG_DBM).drain_source_peak_v
+    return {
+        "p1db_high_dbm": p1db_high,
+        "p1db_low_dbm": p1db_low,
+        "vds_peak_low_v": vds_peak_low,
+        "vds_peak_low_5dbm_v": vds_peak_low_strong,
+        "high_gain_limit_dbm": high_limit,
+        "tone_gain_high_db": high[0].gain_db,
+        "tone_gain_low_db": low[0].gain_db,
+        "step_difference_db": large_signal.step_difference(high, low, ac_high, ac_low),
+    }
+
+
+def mode_switch(folder):
+    vdd = supply()
+    table = _transient(folder / constants.MODE_SWITCH_FILE, [constants.RFOUT, constants.LOW_GAIN, constants.READY])
+    with _naming(table.path):
+        result = gain_switch.mode_switch(table.scale, table[constants.RFOUT], table[constants.LOW_GAIN],
+                                         table[constants.READY], vdd)
+    return {
+        "mode_settle_us": result.settle_us,
+        "settle_to_low_us": result.to_low.settle_us,
+        "settle_to_high_us": result.to_high.settle_us,
+        "gain_high_db": result.to_high.gain_db,
+        "gain_low_db": result.to_low.gain_db,
+        "ready_drops": result.ready_drops,
+    }
+
+
 COMMANDS = {
     "sparam": sparam,
     "noise": noise,
@@ -159,6 +281,8 @@ COMMANDS = {
     "stability": stability,
     "tone_gain": tone_gain,
     "iip3": iip3,
+    "compression": compression,
+    "mode_switch": mode_switch,
 }
 
 

@@ -37,10 +37,15 @@ def _peaked(reverse=0.1, wide_peak=0.0):
     return s
 
 
-def _write(folder, port1, port2, frequency=FREQUENCY, frequency2=None):
+def _write(folder, port1, port2, frequency=FREQUENCY, frequency2=None, low=None):
     write_wrdata(folder / constants.STABILITY_PORT1_FILE, "frequency", frequency, port1)
     write_wrdata(folder / constants.STABILITY_PORT2_FILE, "frequency",
                  frequency if frequency2 is None else frequency2, port2)
+
+    # low gain as high gain unless given, on the full sweep
+    low_port1, low_port2 = _port_runs(_peaked()) if low is None else low
+    write_wrdata(folder / constants.STABILITY_LOW_PORT1_FILE, "frequency", FREQUENCY, low_port1)
+    write_wrdata(folder / constants.STABILITY_LOW_PORT2_FILE, "frequency", FREQUENCY, low_port2)
 
 
 def test_mu_of_the_hand_two_port():
@@ -57,19 +62,24 @@ def test_simulated_two_port(ngspice):
     s = measure.two_port(port1["v(plane)"], port1["v(rfout)"], port2["v(plane)"], port2["v(rfout)"])
 
     np.testing.assert_allclose(s, np.broadcast_to(CASE_S, s.shape), atol=1e-9)
+    shutil.copy(folder / constants.STABILITY_PORT1_FILE, folder / constants.STABILITY_LOW_PORT1_FILE)
+    shutil.copy(folder / constants.STABILITY_PORT2_FILE, folder / constants.STABILITY_LOW_PORT2_FILE)
     figures = post_figures(run_post("stability", folder))
     assert figures["mu_min"] == pytest.approx(CASE_MU, rel=1e-5)
     assert 0.1 <= figures["mu_min_ghz"] <= 10.0
     assert figures["mu_min_wide"] == pytest.approx(CASE_MU, rel=1e-5)
     assert 0.1 <= figures["mu_min_wide_ghz"] <= 40.0
     assert figures["s12_db"] == pytest.approx(20.0 * np.log10(4.0 / 45.0), abs=1e-4)
+    assert figures["mu_min_wide_low"] == pytest.approx(CASE_MU, rel=1e-5)
+    assert figures["s12_low_db"] == pytest.approx(20.0 * np.log10(4.0 / 45.0), abs=1e-4)
 
 
 def test_stability_figures(tmp_path):
     _write(tmp_path, *_port_runs(_peaked()))
     figures = post_figures(run_post("stability", tmp_path))
 
-    assert list(figures) == ["mu_min", "mu_min_ghz", "mu_min_wide", "mu_min_wide_ghz", "s12_db"]
+    assert list(figures) == ["mu_min", "mu_min_ghz", "mu_min_wide", "mu_min_wide_ghz", "s12_db",
+                             "mu_min_wide_low", "mu_min_wide_low_ghz", "s12_low_db"]
     assert figures["s12_db"] == pytest.approx(-20.0, abs=1e-9)
     assert figures["mu_min"] == pytest.approx(1.0 / 0.7, rel=1e-5)
     assert figures["mu_min_ghz"] == pytest.approx(3.0, abs=1e-6)
@@ -95,6 +105,30 @@ def test_wide_minimum_below_10_ghz(tmp_path):
 
     assert figures["mu_min_wide"] == pytest.approx(1.0 / 0.7, rel=1e-5)
     assert figures["mu_min_wide_ghz"] == pytest.approx(3.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("high_peak, low_peak", [(6.0, 2.0), (2.0, 6.0)])
+def test_low_gain_figures_come_from_the_low_gain_runs(high_peak, low_peak, tmp_path):
+    # |S21| of 6 at 26 GHz gives mu 1 / 0.9 there, of 2 leaves the 1 / 0.7 at 3 GHz the least
+    least = {6.0: (1.0 / 0.9, 26.0), 2.0: (1.0 / 0.7, 3.0)}
+    low = _port_runs(_peaked(reverse=0.05, wide_peak=low_peak))
+    _write(tmp_path, *_port_runs(_peaked(wide_peak=high_peak)), low=low)
+    figures = post_figures(run_post("stability", tmp_path))
+
+    assert figures["mu_min_wide"] == pytest.approx(least[high_peak][0], rel=1e-5)
+    assert figures["mu_min_wide_ghz"] == pytest.approx(least[high_peak][1], abs=1e-6)
+    assert figures["s12_db"] == pytest.approx(-20.0, abs=1e-9)
+
+    # mu = 1 / (0.3 + 0.05 |S21|) with the smaller reverse gain
+    low_least = {6.0: (1.0 / 0.6, 26.0), 2.0: (1.0 / 0.5, 3.0)}
+    assert figures["mu_min_wide_low"] == pytest.approx(low_least[low_peak][0], rel=1e-5)
+    assert figures["mu_min_wide_low_ghz"] == pytest.approx(low_least[low_peak][1], abs=1e-6)
+    assert figures["s12_low_db"] == pytest.approx(20.0 * np.log10(0.05), abs=1e-4)
+
+
+def test_exchanged_low_gain_ports_fail(tmp_path):
+    _write(tmp_path, *_port_runs(_peaked()), low=_port_runs(_peaked()[:, ::-1, ::-1]))
+    post_failed(run_post("stability", tmp_path), "stability_low_port1.dat and")
 
 
 def test_potentially_unstable_two_port_is_printed(tmp_path):
@@ -140,11 +174,19 @@ def test_missing_run_fails(tmp_path):
     post_failed(run_post("stability", tmp_path), "missing")
 
 
+@pytest.mark.parametrize("name", [constants.STABILITY_LOW_PORT1_FILE, constants.STABILITY_LOW_PORT2_FILE])
+def test_missing_low_gain_run_fails(name, tmp_path):
+    _write(tmp_path, *_port_runs(_peaked()))
+    (tmp_path / name).unlink()
+    post_failed(run_post("stability", tmp_path), f"{name}: missing")
+
+
 def test_missing_folder_variable_fails():
     post_failed(run_post("stability", None), "SIGNOFF_DIR is not set")
 
 
-@pytest.mark.parametrize("name", [constants.STABILITY_PORT1_FILE, constants.STABILITY_PORT2_FILE])
+@pytest.mark.parametrize("name", [constants.STABILITY_PORT1_FILE, constants.STABILITY_PORT2_FILE,
+                                  constants.STABILITY_LOW_PORT1_FILE, constants.STABILITY_LOW_PORT2_FILE])
 def test_garbled_run_fails(name, tmp_path):
     _write(tmp_path, *_port_runs(_peaked()))
     shutil.copy(CASES / "wrdata_truncated_row.dat", tmp_path / name)
