@@ -5,8 +5,9 @@ Analysis of Inductively Degenerated CMOS LNA": the degenerated device presents
 Zin = Rg + jw(Lg + Ls) + 1/(jwCt) + gm Ls / Ct, with Ct = Cgs + Cex in place of
 the paper's Cgs, and is matched when omega_T Ls = gm Ls / Ct = Rs. The model
 solves the same circuit by nodal analysis, with the coil losses, Cb, the pad,
-Cgd, the cascode, the tank, the mixer quad and the extracted wiring added, so
-that it reduces to the paper's equations when those are taken out.
+Cgd, the cascode, the tank, the mixer quad, the low-gain network and the
+extracted wiring added, so that it reduces to the paper's equations when those
+are taken out.
 
 Every value comes in through Parameters and BiasPath, which the model bench
 fills from block simulations at the corner.
@@ -80,6 +81,17 @@ class Load:
 
 
 @dataclass(frozen=True)
+class Branch:
+    """A resistance in series with a capacitance between two nodes."""
+
+    a: str
+    b: str
+    resistance: float
+    capacitance: float
+    name: str = ""
+
+
+@dataclass(frozen=True)
 class Parameters:
     temperature: float
     source_resistance: float
@@ -99,6 +111,7 @@ class Parameters:
     filter_resistance: float
     wiring: tuple = field(default_factory=tuple)
     loads: tuple = field(default_factory=tuple)
+    low_gain: tuple = field(default_factory=tuple)
 
 
 @dataclass(frozen=True)
@@ -224,6 +237,10 @@ def source_impedance(p, omega):
     return p.source_resistance + coil_impedance(p.lg, omega)
 
 
+def branch_impedance(branch, omega):
+    return branch.resistance + 1.0 / (1j * omega * branch.capacitance)
+
+
 def tank_branches(tank, omega):
     """Impedances of the coil (to VDD) and of Ctune with its damping resistor."""
     coil = tank.coil_resistance + 1j * omega * tank.inductance
@@ -247,6 +264,11 @@ def amplifier(p, omega):
 
     # degeneration
     network.admittance("src", GROUND, 1.0 / coil_impedance(p.ls, omega))
+
+    # low-gain network in the mode's state: its arms from the gate input and
+    # from src to ground, and their coupling
+    for branch in p.low_gain:
+        network.admittance(branch.a, branch.b, 1.0 / branch_impedance(branch, omega))
 
     # cascode
     mosfet(network, "rfg", "m1_drain", "src", p.m1)
@@ -309,6 +331,9 @@ def noise_sources(p, omega):
         ("divider", {"casg": 1.0}, hot * p.divider_conductance),
         ("mixer", {"out": 1.0}, hot * max(p.mixer_conductance, 0.0)),
     ]
+    for branch in p.low_gain:
+        single.append((f"low_gain_{branch.name}", {branch.a: 1.0, branch.b: -1.0},
+                       hot * branch.resistance / abs(branch_impedance(branch, omega)) ** 2))
 
     pairs = []
     for name, device, gate, drain, source in (("m1", p.m1, "rfg", "m1_drain", "src"),

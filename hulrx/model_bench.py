@@ -7,14 +7,15 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from hulrx import constants, measure, model, netlist
+from hulrx import constants, measure, model, model_fit, netlist
 from hulrx.errors import MeasurementError
 from hulrx.figures import print_figures
+from hulrx.model_fit import ANALOG_NODES, DEVICE_NETS, LOW_FREQUENCY, OPERATING_POINTS, REFERENCE_NET, SIGNAL_NETS, Probe
 from hulrx.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,14 +27,13 @@ LEVELS = [ROOT / "circuits" / "tank.sp", ANALOG]
 
 FIXTURES = [ROOT / "benches" / name for name in ("mixer_quad.sp", "rf_source.sp", "awake_controls.sp")]
 
-# nets of the drawn core on the signal path, and those at AC ground in the awake macro
-SIGNAL_NETS = ("in", "rfg", "src", "m1_drain", "out", "casg")
+# nets of the drawn core at AC ground in the awake macro
 QUIET_NETS = ("vss", "vdd", "bias_en", "bias_en_b", "fast_charge", "fast_charge_b", "iref", "m3_drain", "mirror_source")
-REFERENCE_NET = "iref"
 DRIVER_NETS = ("fast_charge", "fast_charge_b")
 
-# the macro's nets, as hulrx_analog names them, on the model's nodes
-ANALOG_NODES = {"rfin": "rfin", "gate_input": "in", "src": "src", "rfout": "out", "casg": "casg"}
+# hulrx_analog's nets that the supply and the awake controls hold, so that a
+# wire load on one of them loads an ideal source and the model leaves it out
+CONTROL_NETS = ("vdd", "vss", "bias_en", "bias_en_b", "fast_charge", "fast_charge_b", "low_gain")
 
 # the mixer quad's shared source and drain, held as in the sparam and noise benches
 LO_BIAS = 0.9
@@ -41,7 +41,6 @@ LO_BIAS = 0.9
 # the reference is moved by this share either way for the gain's slope and the diode's conductance
 REFERENCE_STEP = 0.05
 
-LOW_FREQUENCY = 1e6
 BAND_POINTS = 17
 
 # sequencer, as rtl/hulrx_seq.sv counts, and the wakeup bench's stimulus
@@ -52,7 +51,9 @@ CLOCK_PERIOD = 31.25e-9
 REFERENCE_DELAY = 100e-9
 BRIDGE_EDGE = 150e-12
 
-OPERATING_POINTS = ("nominal", "low", "high")
+# the low_gain pin in each mode, as a share of VDD_AO, and the block it switches
+MODES = {"high": 0, "low": 1}
+LOW_GAIN_INSTANCE = "xlow_gain"
 
 
 # runs
@@ -143,15 +144,22 @@ def fixtures_text():
 
 
 # awake macro, as the sparam and noise benches drive it
-XDUT_NETS = ("rfin", "rfout", "iref", "bias_en", "bias_en_b", "fast_charge", "fast_charge_b", "vdd", "0")
-MACRO = f"""vvdd vdd 0 {{vdd}}
-xcontrols vdd iref bias_en bias_en_b fast_charge fast_charge_b awake_controls
+XDUT_NETS = ("rfin", "rfout", "iref", "bias_en", "bias_en_b", "fast_charge", "fast_charge_b", "low_gain", "vdd", "0")
+
+
+def macro(mode="high"):
+    return f""".param low_gain_mode={MODES[mode]}
+vvdd vdd 0 {{vdd}}
+xcontrols vdd iref bias_en bias_en_b fast_charge fast_charge_b low_gain awake_controls
 vsource emf 0 dc 0 ac 1
 xsource emf plane rfin rf_source
 xdut {' '.join(XDUT_NETS)} hulrx_analog
 vlo lo 0 {LO_BIAS:g}
 xmixer rfout lo 0 mixer_quad
 """
+
+
+MACRO = macro()
 
 
 # the drawn core
@@ -290,17 +298,7 @@ def operating_points(corner, names):
     return points
 
 
-# terminal probes: an element with each terminal on its own source at the net's voltage
-
-@dataclass
-class Probe:
-    tag: str
-    element: netlist.Element
-    voltages: dict
-    driven: str
-    count: int = 1
-    currents: dict = field(default_factory=dict)
-
+# terminal probes
 
 def probe_lines(probe):
     lines = [f"* {probe.element.name} driven on {probe.driven}"]
@@ -357,13 +355,6 @@ def read_probes(folder, name, probes):
                 probe.currents[label][position] = complex(value[0]) * probe.count
 
 
-def admittance(probe, net, label="high"):
-    """Current into the probe's terminals on net per volt on its driven net."""
-    if label not in probe.currents:
-        raise MeasurementError(f"probe {probe.tag} has no {label} result")
-    return sum(current for position, current in probe.currents[label].items() if probe.element.nets[position] == net)
-
-
 def grouped(elements):
     """Identical lines once, with their count."""
     groups = {}
@@ -376,94 +367,6 @@ def grouped(elements):
 def device_probes(elements, voltages, nets):
     """Each group of identical fingers, once with each of its nets driven."""
     return [Probe("", element, voltages, net, count) for element, count in grouped(elements) for net in nets]
-
-
-# fits
-
-def fit_device(probes, gate, drain, source, omega):
-    """Small-signal parameters of a device from its terminal currents with each of gate, drain and source driven."""
-    y = {}
-    for probe in probes:
-        for net in (gate, drain, source):
-            y[net, probe.driven] = y.get((net, probe.driven), 0.0) + admittance(probe, net)
-    missing = [pair for pair in [(a, b) for a in (gate, drain, source) for b in (gate, drain, source)] if pair not in y]
-    if missing:
-        raise MeasurementError(f"device on {gate}, {drain}, {source}: no current for {missing}")
-
-    cgs = -y[gate, source].imag / omega
-    cgd = -y[gate, drain].imag / omega
-    cgb = y[gate, gate].imag / omega - cgs - cgd
-    gm = y[drain, gate].real
-    gds = y[drain, drain].real
-    gmb = -y[drain, source].real - gm - gds
-    cm = -y[drain, gate].imag / omega - cgd
-    cdb = y[drain, drain].imag / omega - cgd
-    csb = y[source, source].imag / omega - cgs + cm
-    if not (gm > 0.0 and gds > 0.0 and cgs > 0.0 and cgd > 0.0):
-        raise MeasurementError(f"device on {gate}, {drain}, {source}: gm {gm:.4g}, gds {gds:.4g}, "
-                               f"Cgs {cgs:.4g}, Cgd {cgd:.4g} are not those of a conducting device")
-    return dict(gm=gm, gmb=gmb, gds=gds, cgs=cgs, cgd=cgd, cgb=cgb, cdb=cdb, csb=csb, cm=cm)
-
-
-def fit_coil(y):
-    z = 1.0 / y
-    omega = 2.0 * math.pi * constants.GAIN_FREQUENCY
-    if not (z.real > 0.0 and z.imag > 0.0):
-        raise MeasurementError(f"impedance {z:.4g} is not that of a lossy coil")
-    return model.Coil(inductance=z.imag / omega, resistance=z.real)
-
-
-def fit_capacitance(y):
-    omega = 2.0 * math.pi * constants.GAIN_FREQUENCY
-    capacitance = y.imag / omega
-    if not capacitance > 0.0:
-        raise MeasurementError(f"admittance {y:.4g} is not that of a capacitor")
-    return capacitance
-
-
-def fit_resistance(y):
-    if not y.real > 0.0:
-        raise MeasurementError(f"admittance {y:.4g} is not that of a resistor")
-    return 1.0 / y.real
-
-
-def fit_tank(y_low, y_high, low=LOW_FREQUENCY, high=constants.GAIN_FREQUENCY):
-    """Coil (L, R) and Ctune with its damping resistor from the tank's admittance at two frequencies.
-
-    The coil dominates at the low frequency and the capacitor branch at the
-    high one, so each is taken from the other's remainder in turn.
-    """
-    w_low, w_high = 2.0 * math.pi * low, 2.0 * math.pi * high
-    capacitor_low = 0.0
-    for _ in range(8):
-        z_coil = 1.0 / (y_low - capacitor_low)
-        resistance, inductance = z_coil.real, z_coil.imag / w_low
-        z_capacitor = 1.0 / (y_high - 1.0 / (resistance + 1j * w_high * inductance))
-        damping, capacitance = z_capacitor.real, -1.0 / (w_high * z_capacitor.imag)
-        capacitor_low = 1.0 / (damping + 1.0 / (1j * w_low * capacitance))
-    if not (inductance > 0.0 and resistance > 0.0 and capacitance > 0.0 and damping >= 0.0):
-        raise MeasurementError(f"tank fit L {inductance:.4g}, R {resistance:.4g}, C {capacitance:.4g}, "
-                               f"Rdamp {damping:.4g} is not a tank")
-    return model.Tank(inductance, resistance, capacitance, damping)
-
-
-def noise_constants(densities, temperature, gd0, cgs, omega):
-    """gamma, delta and the correlation of the classical channel and induced gate noise, from one finger's .noise.
-
-    densities holds the short-circuit noise of the drain current, of the gate
-    current, of their sum and of the drain current plus -j times the gate
-    current, in A^2/Hz.
-    """
-    drain, gate, total, quadrature = (densities[name] for name in ("drain", "gate", "sum", "quadrature"))
-    if not (drain > 0.0 and gate > 0.0):
-        raise MeasurementError(f"noise densities {drain:.4g} and {gate:.4g} A^2/Hz are not those of a conducting device")
-    cross = (total - drain - gate) / 2.0 - 1j * (quadrature - drain - gate) / 2.0
-    correlation = np.conj(cross) / math.sqrt(drain * gate)
-    if abs(correlation) > 1.0 + 1e-6:
-        raise MeasurementError(f"noise correlation {abs(correlation):.4g} is above 1")
-    thermal = 4.0 * constants.BOLTZMANN * temperature
-    return dict(gamma=drain / (thermal * gd0), delta=gate * 5.0 * gd0 / (thermal * (omega * cgs) ** 2),
-                correlation=complex(correlation))
 
 
 NOISE_OUTPUTS = ("drain", "gate", "sum", "quadrature")
@@ -552,35 +455,8 @@ def switch_elements(core):
     return found
 
 
-@dataclass
-class Measured:
-    parameters: dict
-    bias: model.BiasPath
-    gate_voltages: dict
-    ls_currents: dict
-
-
-def _model_node(net):
-    return net if net in SIGNAL_NETS else model.GROUND
-
-
-def wiring_of_core(core):
-    """Extracted capacitors as model capacitors, and those that load IREF's node during the fast charge."""
-    wiring, reference = [], 0.0
-    for element in core.wiring:
-        value = netlist.spice_number(element.model)
-        a, b = element.nets
-        if REFERENCE_NET in (a, b) and "rfg" not in (a, b):
-            reference += value
-        nodes = tuple(_model_node(net) for net in (a, b))
-        if nodes != (model.GROUND, model.GROUND) and nodes[0] != nodes[1]:
-            wiring.append(model.Capacitor(*nodes, value))
-    return wiring, reference
-
-
-def measure_blocks(corner, core, blocks, points):
-    """Every block simulation but the release step, and the parameters fitted to them."""
-    omega = 2.0 * math.pi * constants.GAIN_FREQUENCY
+def measure_blocks(corner, core, blocks, points, low_gain):
+    """Every block simulation but the release step, and the parameters fitted to them with the low-gain network given."""
     nominal = points["nominal"]["voltages"]
     analog = analog_voltages(blocks, core, nominal)
     probes, named = [], {}
@@ -591,17 +467,17 @@ def measure_blocks(corner, core, blocks, points):
         named.setdefault(key, []).append(probe)
 
     # m1 and m2 at each operating point
+    devices = {"m1": core.m1, "m2": core.m2}
     for point in OPERATING_POINTS:
         voltages = points[point]["voltages"]
-        for device, elements, nets in (("m1", core.m1, ("rfg", "m1_drain", "src")),
-                                       ("m2", core.m2, ("casg", "out", "m1_drain"))):
-            for probe in device_probes(elements, voltages, nets):
+        for device, nets in DEVICE_NETS.items():
+            for probe in device_probes(devices[device], voltages, nets):
                 add(f"{device}_{point}", probe)
 
     # one finger of each at zero drain-source voltage, for gd0
     representative = {}
-    for device, elements, drain, source in (("m1", core.m1, "m1_drain", "src"), ("m2", core.m2, "out", "m1_drain")):
-        element = max(grouped(elements), key=lambda pair: pair[1])[0]
+    for device, (_, drain, source) in DEVICE_NETS.items():
+        element = max(grouped(devices[device]), key=lambda pair: pair[1])[0]
         representative[device] = element
         add(f"{device}_gd0", Probe("", element, {**nominal, drain: nominal[source]}, drain))
 
@@ -634,8 +510,13 @@ def measure_blocks(corner, core, blocks, points):
     for element in blocks.analog.elements:
         if element.name.startswith("cwire_"):
             driven = next(net for net in element.nets if net != "vss")
-            add("wire", Probe("", element, analog, driven))
+            if driven not in CONTROL_NETS:
+                add("wire", Probe("", element, analog, driven))
             handled.add(element.name)
+
+    # the low-gain network is measured in the macro's own runs
+    handled.add(LOW_GAIN_INSTANCE)
+
     unknown = [element.name for element in blocks.analog.elements if element.name not in handled]
     if unknown:
         raise MeasurementError(f"hulrx_analog: the model does not place {', '.join(unknown)}")
@@ -653,91 +534,9 @@ def measure_blocks(corner, core, blocks, points):
     run_probes(corner, probes, "blocks")
 
     # noise of one finger of each device
-    fingers = {"m1": (representative["m1"], "rfg", "m1_drain"), "m2": (representative["m2"], "casg", "out")}
+    fingers = {device: (representative[device], nets[0], nets[1]) for device, nets in DEVICE_NETS.items()}
     densities = run_noise(corner, fingers, nominal)
-
-    # devices
-    fingers_of = {"m1": len(core.m1), "m2": len(core.m2)}
-    devices = {}
-    for device, nets in (("m1", ("rfg", "m1_drain", "src")), ("m2", ("casg", "out", "m1_drain"))):
-        gd0_finger = admittance(named[f"{device}_gd0"][0], nets[1]).real
-        if not gd0_finger > 0.0:
-            raise MeasurementError(f"{device}: gd0 {gd0_finger:.4g} S is not positive")
-        for point in OPERATING_POINTS:
-            fit = fit_device(named[f"{device}_{point}"], *nets, omega)
-            noise = noise_constants(densities[device], corner.temperature, gd0_finger,
-                                    fit["cgs"] / fingers_of[device], omega)
-            devices[device, point] = model.Device(**fit, gd0=gd0_finger * fingers_of[device], **noise)
-
-    def total(key, fit, label="high"):
-        return sum(fit(admittance(probe, probe.driven, label)) for probe in named[key])
-
-    # loads of the devices off the signal path, and the filter resistor's
-    filter_resistance = fit_resistance(admittance(named["rf"][0], "rfg", "low"))
-    rf_high = admittance(named["rf"][0], "rfg")
-    loads = [model.Load("rfg", rf_high.real - 1.0 / filter_resistance, rf_high.imag / omega, "rf")]
-    reference_capacitance = 0.0
-    for key, probes_of in named.items():
-        if not key.startswith("load_"):
-            continue
-        net = key[len("load_"):]
-        for probe in probes_of:
-            y = admittance(probe, net)
-            if net == REFERENCE_NET:
-                reference_capacitance += y.imag / omega
-            else:
-                loads.append(model.Load(net, y.real, y.imag / omega, probe.element.name))
-    reference_capacitance += admittance(named["rf_reference"][0], "iref").imag / omega
-
-    # wiring of the drawn core and of the assembly
-    wiring, wiring_reference = wiring_of_core(core)
-    reference_capacitance += wiring_reference
-    for probe in named["wire"]:
-        capacitance = fit_capacitance(admittance(probe, probe.driven))
-        other = next(net for net in probe.element.nets if net != probe.driven)
-        if probe.driven == "iref":
-            reference_capacitance += capacitance
-        elif probe.driven in ANALOG_NODES:
-            wiring.append(model.Capacitor(ANALOG_NODES[probe.driven], _model_node(other), capacitance))
-        else:
-            raise MeasurementError(f"hulrx_analog: {probe.element.name} is on {probe.driven}, which the model does not have")
-
-    cascode = named["xcascode_bias"][0]
-    mixer_y = sum(admittance(probe, "gate") for probe in named["mixer"])
-    switch_resistance = fit_resistance(sum(admittance(probe, "iref", "low") for probe in named["switch"]))
-    base = dict(
-        temperature=corner.temperature,
-        source_resistance=fit_resistance(admittance(named["rsource"][0], "plane", "low")),
-        lg=fit_coil(admittance(named["xlg"][0], "plane")),
-        pad_capacitance=total("cpad", fit_capacitance),
-        gate_resistance=fit_resistance(admittance(named["xrg"][0], "rfin")),
-        dc_block=total("cb", fit_capacitance),
-        cex=total("cex", fit_capacitance),
-        ls=fit_coil(admittance(named["xls"][0], "src")),
-        tank=fit_tank(admittance(named["xtank"][0], "rfout", "low"), admittance(named["xtank"][0], "rfout")),
-        mixer_conductance=mixer_y.real,
-        mixer_capacitance=mixer_y.imag / omega,
-        cascode_capacitance=fit_capacitance(admittance(cascode, "casg")),
-        divider_conductance=admittance(cascode, "casg", "low").real,
-        filter_resistance=filter_resistance,
-        wiring=tuple(wiring),
-        loads=tuple(loads),
-    )
-    parameters = {point: model.Parameters(m1=devices["m1", point], m2=devices["m2", point], **base)
-                  for point in OPERATING_POINTS}
-
-    low, high = points["low"], points["high"]
-    mirror_conductance = (high["reference"] - low["reference"]) / (high["voltages"]["iref"] - low["voltages"]["iref"])
-    bias = model.BiasPath(
-        reference_current=points["nominal"]["reference"],
-        gate_voltage=nominal["rfg"],
-        mirror_conductance=mirror_conductance,
-        switch_resistance=switch_resistance,
-        filter_resistance=filter_resistance,
-        reference_capacitance=reference_capacitance,
-        release_step=0.0,
-    )
-    return parameters, bias
+    return model_fit.fit_blocks(corner.temperature, core, named, densities, points, low_gain)
 
 
 # release of the fast charge
@@ -816,20 +615,8 @@ def release_step(corner, core, bias, p):
 
 # the transistors
 
-def transistor_figures(corner):
-    """Gain, S11 and noise figure of the awake macro with the drawn core, as the sparam and noise benches take them."""
-    low, high = constants.BAND
-    sweep = f"lin {BAND_POINTS} {low:g} {high:g}"
-    control = "\n".join([
-        ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-        f"ac {sweep}", "wrdata macro_ac.dat v(plane) v(rfout)",
-        f"noise v(rfout) vsource {sweep}", "setplot noise1", f"wrdata macro_noise.dat {constants.INOISE}",
-        ".endc",
-    ])
-    run_deck(corner, "macro", fixtures_text() + MACRO + control, "model bench transistor gain, match and noise")
-
-    ac = read_wrdata(corner.folder / "macro_ac.dat", required=[constants.PLANE, constants.RFOUT])
-    noise = read_wrdata(corner.folder / "macro_noise.dat", required=[constants.INOISE])
+def macro_figures(ac, noise):
+    """Gain at 2.45 GHz and the band's worst S11 and noise figure from the macro's .ac and .noise tables."""
     for table in (ac, noise):
         if table.scale_name != "frequency":
             raise MeasurementError(f"{table.path}: the scale is {table.scale_name!r}, not frequency")
@@ -846,6 +633,110 @@ def transistor_figures(corner):
     }
 
 
+def low_gain_ports(blocks):
+    """The low-gain network's instance in hulrx_analog, and its nets on the model's nodes."""
+    element = blocks.analog.element(LOW_GAIN_INSTANCE)
+    ports = [net for net in dict.fromkeys(element.nets) if net in ANALOG_NODES]
+    if not ports:
+        raise MeasurementError(f"hulrx_analog: {element.name} is on none of the model's nodes")
+    return element, ports
+
+
+def sensed_levels_text(element, ports):
+    """The levels with the low-gain network behind a 0 V source on each port, and a test current source on each."""
+    text = levels_text()
+    pattern = re.compile(rf"^{re.escape(element.name)}\s.*\n(?!\+)", re.IGNORECASE | re.MULTILINE)
+    if len(pattern.findall(text)) != 1:
+        raise MeasurementError(f"hulrx_analog: {element.name} is not on exactly one line of its own")
+    nets = [f"sense_{net}" if net in ports else net for net in element.nets]
+    parameters = " ".join(f"{key}={value}" for key, value in element.parameters)
+    lines = [f"vsense_{net} {net} sense_{net} 0" for net in ports]
+    lines += [f"itest_{net} 0 {net} dc 0 ac 0" for net in ports]
+    lines.append(f"{element.name} {' '.join(nets)} {element.model} {parameters}".rstrip())
+    return pattern.sub(lambda match: "\n".join(lines) + "\n", text)
+
+
+def port_lines(name, ports):
+    """One .ac at 2.45 GHz with a test current into each port in turn, the source at rest."""
+    frequency = constants.GAIN_FREQUENCY
+    lines = ["alter vsource acmag=0"]
+    for position, net in enumerate(ports):
+        if position:
+            lines.append(f"alter @i.xdut.itest_{ports[position - 1]}[acmag]=0")
+        vectors = [f"current_{other}" for other in ports] + [f"voltage_{other}" for other in ports]
+        lines += [f"alter @i.xdut.itest_{net}[acmag]=1", f"ac lin 1 {frequency:g} {frequency:g}"]
+        lines += [f"let current_{other} = v.xdut.vsense_{other}#branch" for other in ports]
+        lines += [f"let voltage_{other} = v(xdut.{other})" for other in ports]
+        lines.append(f"wrdata {name}_port_{net}.dat {' '.join(vectors)}")
+    return lines
+
+
+def read_ports(folder, name, ports):
+    """Currents into the ports and voltages on them, a column for each port's test current."""
+    frequency = constants.GAIN_FREQUENCY
+    matrices = {quantity: np.zeros((len(ports), len(ports)), dtype=complex) for quantity in ("current", "voltage")}
+    for column, net in enumerate(ports):
+        vectors = [f"{quantity}_{other}" for quantity in matrices for other in ports]
+        table = read_wrdata(Path(folder) / f"{name}_port_{net}.dat", required=vectors)
+        if len(table) != 1 or abs(table.scale[0] - frequency) > 1e-6 * frequency:
+            raise MeasurementError(f"{table.path}: expected one row at {frequency:g} Hz")
+        for quantity, matrix in matrices.items():
+            for row, other in enumerate(ports):
+                value = np.asarray(table[f"{quantity}_{other}"])
+                if not np.iscomplexobj(value):
+                    raise MeasurementError(f"{table.path}: {quantity}_{other} is real, expected a complex .ac value")
+                matrix[row, column] = complex(value[0])
+    return matrices["current"], matrices["voltage"]
+
+
+@dataclass
+class MacroRun:
+    figures: dict
+    low_gain: tuple
+
+
+def run_macro(corner, blocks, mode="high"):
+    """The awake macro in one mode, as the sparam and noise benches take it, and the low-gain network where it sits.
+
+    The network is measured in this run and not on its own, because its off
+    switches sit at zero drain-source voltage, where the kit's model takes the
+    drain from the sign of a rounding residue. The two orientations differ by
+    several percent in the admittance at the gate input and at src, and only
+    the macro's own run tells which one the transistors' figures have.
+    """
+    name = "macro" if mode == "high" else f"macro_{mode}"
+    element, ports = low_gain_ports(blocks)
+    low, high = constants.BAND
+    sweep = f"lin {BAND_POINTS} {low:g} {high:g}"
+    control = "\n".join([
+        ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+        f"ac {sweep}", f"wrdata {name}_ac.dat v(plane) v(rfout)",
+        f"noise v(rfout) vsource {sweep}", "setplot noise1", f"wrdata {name}_noise.dat {constants.INOISE}",
+        *port_lines(name, ports),
+        ".endc",
+    ])
+    text = sensed_levels_text(element, ports) + "".join(netlist.without_includes(path) for path in FIXTURES)
+    run_deck(corner, name, text + macro(mode) + control, f"model bench transistor gain, match and noise in {mode} gain")
+
+    ac = read_wrdata(corner.folder / f"{name}_ac.dat", required=[constants.PLANE, constants.RFOUT])
+    noise = read_wrdata(corner.folder / f"{name}_noise.dat", required=[constants.INOISE])
+    currents, voltages = read_ports(corner.folder, name, ports)
+    return MacroRun(macro_figures(ac, noise), model_fit.fit_low_gain([ANALOG_NODES[net] for net in ports], currents, voltages))
+
+
+def compared(modelled, transistors, mode="high"):
+    """The transistors' figures in one mode, and the model's distance from each."""
+    suffix = "" if mode == "high" else f"_{mode}"
+    return {
+        f"transistor_gain{suffix}_db": transistors["gain_db"],
+        f"transistor_nf{suffix}_db": transistors["nf_max_db"],
+        f"transistor_s11{suffix}_db": transistors["s11_max_db"],
+        f"gain{suffix}_error_db": abs(modelled[f"gain{suffix}_db"] - transistors["gain_db"]),
+        f"nf{suffix}_error_db": abs(modelled[f"nf{suffix}_db"] - transistors["nf_max_db"]),
+        f"s11{suffix}_error_db": abs(modelled[f"s11{suffix}_db"] - transistors["s11_max_db"]),
+    }
+
+
 # the whole bench
 
 def sequencer(charge=CHARGE):
@@ -859,15 +750,21 @@ def band():
 
 
 def fit_corner(corner):
-    """Run the block simulations at the corner and return the model's parameters."""
+    """Run the block simulations and the macro in both modes at the corner.
+
+    Returns the model's parameters and the transistors' figures in each mode.
+    """
     core = read_core(corner.netlist)
     blocks = read_blocks(core)
     points = operating_points(corner, blocks.names)
-    parameters, bias = measure_blocks(corner, core, blocks, points)
+    runs = {mode: run_macro(corner, blocks, mode) for mode in MODES}
+    parameters, bias = measure_blocks(corner, core, blocks, points, runs["high"].low_gain)
     bias = replace(bias, release_step=release_step(corner, core, bias, parameters["nominal"]))
-    return Measured(parameters, bias,
-                    {point: points[point]["voltages"]["rfg"] for point in OPERATING_POINTS},
-                    {point: points[point]["ls"] for point in OPERATING_POINTS})
+    measured = model_fit.Measured(parameters, bias,
+                                  {point: points[point]["voltages"]["rfg"] for point in OPERATING_POINTS},
+                                  {point: points[point]["ls"] for point in OPERATING_POINTS},
+                                  runs["low"].low_gain)
+    return measured, {mode: run.figures for mode, run in runs.items()}
 
 
 def model_figures(measured, charge=CHARGE, enable_phase=None):
@@ -897,38 +794,34 @@ def model_figures(measured, charge=CHARGE, enable_phase=None):
     }
 
 
-def parameters_record(measured):
-    """The fitted parameters as plain numbers, for the wake-event grid."""
-    def plain(value):
-        if isinstance(value, complex):
-            return [value.real, value.imag]
-        if isinstance(value, dict):
-            return {key: plain(item) for key, item in value.items()}
-        if isinstance(value, (list, tuple)):
-            return [plain(item) for item in value]
-        return value
-    return {
-        "parameters": {point: plain(asdict(p)) for point, p in measured.parameters.items()},
-        "bias": plain(asdict(measured.bias)),
-        "gate_voltages": measured.gate_voltages,
-        "ls_currents": measured.ls_currents,
-    }
+def low_gain_figures(measured):
+    figures = model.band_figures(model_fit.low_gain_parameters(measured), band())
+    return {"gain_low_db": figures.gain_db, "nf_low_db": figures.nf_max_db, "s11_low_db": figures.s11_max_db}
+
+
+def branch_figures(measured):
+    """The low-gain network's branches in both states: each arm's resistance and capacitance, each coupling's capacitance."""
+    states = {"off": measured.parameters["nominal"].low_gain, "on": measured.low_gain}
+    figures = {}
+    for state, branches in states.items():
+        for branch in branches:
+            if branch.b == model.GROUND:
+                figures[f"low_gain_{state}_{branch.name}_ohm"] = branch.resistance
+                figures[f"low_gain_{state}_{branch.name}_pf"] = branch.capacitance * 1e12
+            else:
+                figures[f"low_gain_{state}_{branch.name}_ff"] = branch.capacitance * 1e15
+    return figures
 
 
 def bench(corner):
-    measured = fit_corner(corner)
+    measured, transistors = fit_corner(corner)
     figures = model_figures(measured)
-    transistors = transistor_figures(corner)
-    figures.update(
-        transistor_gain_db=transistors["gain_db"],
-        transistor_nf_db=transistors["nf_max_db"],
-        transistor_s11_db=transistors["s11_max_db"],
-        gain_error_db=abs(figures["gain_db"] - transistors["gain_db"]),
-        nf_error_db=abs(figures["nf_db"] - transistors["nf_max_db"]),
-        s11_error_db=abs(figures["s11_db"] - transistors["s11_max_db"]),
-    )
+    figures.update(compared(figures, transistors["high"], "high"))
+    figures.update(low_gain_figures(measured))
+    figures.update(compared(figures, transistors["low"], "low"))
+    figures.update(branch_figures(measured))
     figures.update(drawn_couplings(corner.netlist))
-    (corner.folder / "model_parameters.json").write_text(json.dumps(parameters_record(measured), indent=1))
+    (corner.folder / "model_parameters.json").write_text(json.dumps(model_fit.parameters_record(measured), indent=1))
     return figures
 
 
@@ -941,31 +834,3 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
-
-
-def parameters_from_record(record):
-    """Parameters and BiasPath back from parameters_record's plain numbers."""
-    def device(values):
-        return model.Device(**{**values, "correlation": complex(*values["correlation"])})
-
-    def parameters(values):
-        return model.Parameters(**{
-            **values,
-            "lg": model.Coil(**values["lg"]),
-            "ls": model.Coil(**values["ls"]),
-            "m1": device(values["m1"]),
-            "m2": device(values["m2"]),
-            "tank": model.Tank(**values["tank"]),
-            "wiring": tuple(model.Capacitor(**wire) for wire in values["wiring"]),
-            "loads": tuple(model.Load(**load) for load in values["loads"]),
-        })
-
-    try:
-        return Measured(
-            parameters={point: parameters(record["parameters"][point]) for point in OPERATING_POINTS},
-            bias=model.BiasPath(**record["bias"]),
-            gate_voltages={point: float(record["gate_voltages"][point]) for point in OPERATING_POINTS},
-            ls_currents={point: float(record["ls_currents"][point]) for point in OPERATING_POINTS},
-        )
-    except (KeyError, TypeError) as error:
-        raise MeasurementError(f"model parameters record is incomplete ({error})") from None

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hulrx import constants, model, model_bench
+from hulrx import constants, model, model_bench, model_fit
 from hulrx.errors import MeasurementError
 
 ROOT = model_bench.ROOT
@@ -120,7 +120,7 @@ class Grid:
         v0, v1, fv = bracket(SUPPLIES, vdd)
         corners = [(t0, v0, (1 - ft) * (1 - fv)), (t1, v0, ft * (1 - fv)), (t0, v1, (1 - ft) * fv), (t1, v1, ft * fv)]
         values = [self.records[process, t, v] for t, v, _ in corners]
-        return model_bench.parameters_from_record(_blend(values, [w for _, _, w in corners]))
+        return model_fit.parameters_from_record(_blend(values, [w for _, _, w in corners]))
 
 
 @dataclass
@@ -184,7 +184,7 @@ def check_interpolation(grid, out):
     """Model figures from the interpolated parameters against those fitted at the check points."""
     rows = []
     for process, temperature, vdd in CHECKS:
-        fitted = model_bench.parameters_from_record(load_record(out, corner_name(process, temperature, vdd)))
+        fitted = model_fit.parameters_from_record(load_record(out, corner_name(process, temperature, vdd)))
         direct = model_bench.model_figures(fitted)
         interpolated = model_bench.model_figures(grid.at(process, temperature, vdd))
         rows.append((process, temperature, vdd, direct, interpolated))

@@ -10,8 +10,9 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
-from hulrx import constants, model, model_bench, netlist
+from hulrx import constants, model, model_bench, model_fit, netlist
 from hulrx.errors import MeasurementError, WrdataError
+from hulrx.wrdata import Table
 
 
 @pytest.fixture
@@ -123,6 +124,67 @@ def test_noise_of_a_hot_resistor_scales_with_its_temperature(case):
         2.0 * model.noise_factor(p, case["frequency"])[1]["rg"], rel=1e-9)
 
 
+# low-gain network in the nodal model
+
+def test_capacitor_across_ls_scales_the_degeneration(case):
+    # C across Ls with w^2 Ls C = 3/4 leaves jwLs / (1 - w^2 Ls C) = 4 jwLs at
+    # src, so the input sees the paper's impedance with 4 Ls: the real part
+    # at the plane is Rg + 4 gm Ls / Ct = 5 + 180 ohm
+    p, l_g, l_s, c_t, r_p = matched(case)
+    omega = 2.0 * math.pi * case["frequency"]
+    branch = model.Branch("src", model.GROUND, 0.0, 0.75 / (omega**2 * l_s), "src")
+    result = model.response(dataclasses.replace(p, low_gain=(branch,)), case["frequency"])
+
+    expected = (model.paper_input_impedance(case["gate_resistance"], l_g, 4.0 * l_s, c_t, case["gm"], omega)
+                + 1.0 / (1j * omega * case["dc_block"]))
+    assert expected.real == pytest.approx(185.0)
+    assert result.z_plane == pytest.approx(expected, rel=1e-9)
+
+    # the gate current Vs / (Rs + Zplane) gives id = gm ig / (jw Ct) into Rp
+    gain = 2.0 * case["gm"] * r_p / (omega * c_t * abs(case["source_resistance"] + expected))
+    assert result.gain_db == pytest.approx(20.0 * math.log10(gain), abs=1e-6)
+
+
+def test_lossless_branch_makes_no_noise(case):
+    p, _, l_s, _, _ = matched(case)
+    omega = 2.0 * math.pi * case["frequency"]
+    branch = model.Branch("src", model.GROUND, 0.0, 0.75 / (omega**2 * l_s), "src")
+    parts = model.noise_factor(dataclasses.replace(p, low_gain=(branch,)), case["frequency"])[1]
+    assert parts["low_gain_src"] == 0.0
+
+
+def test_shunt_at_the_gate_input(case):
+    # the shunt hangs from in beside the source branch Z1 = Rs + jwLg + Rg and
+    # the core, so the plane sees Rg and the shunt in parallel with the core,
+    # and at T0 the shunt's noise reaches the output as R |Z1|^2 / (Rs |Z2|^2)
+    # of the source's
+    p, l_g, l_s, c_t, _ = matched(case, temperature=constants.T0)
+    omega = 2.0 * math.pi * case["frequency"]
+    resistance, capacitance = 200.0, 20e-12
+    shunt = model.Branch("in", model.GROUND, resistance, capacitance, "in")
+    p = dataclasses.replace(p, low_gain=(shunt,))
+
+    rs, rg = case["source_resistance"], case["gate_resistance"]
+    z_core = model.paper_input_impedance(0.0, 0.0, l_s, c_t, case["gm"], omega) + 1.0 / (1j * omega * case["dc_block"])
+    z_shunt = resistance + 1.0 / (1j * omega * capacitance)
+    z_source = rs + 1j * omega * l_g + rg
+    expected = 1j * omega * l_g + rg + 1.0 / (1.0 / z_core + 1.0 / z_shunt)
+    assert model.response(p, case["frequency"]).z_plane == pytest.approx(expected, rel=1e-9)
+
+    parts = model.noise_factor(p, case["frequency"])[1]
+    assert parts["low_gain_in"] == pytest.approx(resistance * abs(z_source) ** 2 / (rs * abs(z_shunt) ** 2), rel=1e-9)
+    assert parts["rg"] == pytest.approx(rg / rs, rel=1e-9)
+
+
+def test_coupling_branch_joins_its_nodes(case):
+    # a capacitor from in to src stamps as the wiring's own capacitor does
+    p, *_ = matched(case)
+    coupling = model.Branch("in", "src", 0.0, 1e-15, "in_src")
+    wired = dataclasses.replace(p, wiring=(model.Capacitor("in", "src", 1e-15),))
+    assert model.response(dataclasses.replace(p, low_gain=(coupling,)), case["frequency"]).z_plane == pytest.approx(
+        model.response(wired, case["frequency"]).z_plane, rel=1e-12)
+
+
 # wake-up
 
 BIAS = model.BiasPath(reference_current=400e-6, gate_voltage=0.84, mirror_conductance=4e-3, switch_resistance=250.0,
@@ -196,7 +258,7 @@ def test_printed_value_missing_fails():
 
 def _pad_probe():
     element = netlist.parse_element("cpad rfin vss 150f")
-    return model_bench.Probe("0", element, {"rfin": 0.0, "vss": 0.0}, "rfin")
+    return model_fit.Probe("0", element, {"rfin": 0.0, "vss": 0.0}, "rfin")
 
 
 def _probe_files(folder, high):
@@ -208,7 +270,7 @@ def test_probe_results_read(tmp_path):
     _probe_files(tmp_path, "model_probes_high.dat")
     probe = _pad_probe()
     model_bench.read_probes(tmp_path, "blocks", [probe])
-    assert model_bench.fit_capacitance(model_bench.admittance(probe, "rfin")) == pytest.approx(150e-15, rel=1e-7)
+    assert model_fit.fit_capacitance(model_fit.admittance(probe, "rfin")) == pytest.approx(150e-15, rel=1e-7)
 
 
 def test_probe_result_missing_fails(tmp_path):
@@ -231,7 +293,7 @@ def test_probe_result_without_phase_fails(tmp_path):
 
 def test_probe_without_a_result_fails():
     with pytest.raises(MeasurementError, match="no high result"):
-        model_bench.admittance(_pad_probe(), "rfin")
+        model_fit.admittance(_pad_probe(), "rfin")
 
 
 def test_core_without_its_cascode_fails():
@@ -247,26 +309,26 @@ def test_core_with_an_unknown_net_fails():
 def test_fits_refuse_what_is_not_the_block():
     omega = 2.0 * math.pi * constants.GAIN_FREQUENCY
     with pytest.raises(MeasurementError, match="not that of a capacitor"):
-        model_bench.fit_capacitance(-1j * omega * 1e-12)
+        model_fit.fit_capacitance(-1j * omega * 1e-12)
     with pytest.raises(MeasurementError, match="not that of a resistor"):
-        model_bench.fit_resistance(0j)
+        model_fit.fit_resistance(0j)
     with pytest.raises(MeasurementError, match="not that of a lossy coil"):
-        model_bench.fit_coil(1.0 / (1.0 - 1j * 100.0))
+        model_fit.fit_coil(1.0 / (1.0 - 1j * 100.0))
     with pytest.raises(MeasurementError, match="above 1"):
-        model_bench.noise_constants({"drain": 1e-23, "gate": 1e-27, "sum": 2e-23, "quadrature": 1e-23},
-                                    300.0, 1e-3, 4e-15, omega)
+        model_fit.noise_constants({"drain": 1e-23, "gate": 1e-27, "sum": 2e-23, "quadrature": 1e-23},
+                                  300.0, 1e-3, 4e-15, omega)
     with pytest.raises(MeasurementError, match="not those of a conducting device"):
-        model_bench.noise_constants({"drain": 0.0, "gate": 1e-27, "sum": 1e-27, "quadrature": 1e-27},
-                                    300.0, 1e-3, 4e-15, omega)
+        model_fit.noise_constants({"drain": 0.0, "gate": 1e-27, "sum": 1e-27, "quadrature": 1e-27},
+                                  300.0, 1e-3, 4e-15, omega)
 
 
 def test_tank_fit_recovers_its_elements():
     tank = model.Tank(1.8e-9, 3.46, 2.12e-12, 0.5)
     admittances = []
-    for frequency in (model_bench.LOW_FREQUENCY, constants.GAIN_FREQUENCY):
+    for frequency in (model_fit.LOW_FREQUENCY, constants.GAIN_FREQUENCY):
         coil, capacitor = model.tank_branches(tank, 2.0 * math.pi * frequency)
         admittances.append(1.0 / coil + 1.0 / capacitor)
-    fitted = model_bench.fit_tank(*admittances)
+    fitted = model_fit.fit_tank(*admittances)
     for name in ("inductance", "coil_resistance", "capacitance", "damping_resistance"):
         assert getattr(fitted, name) == pytest.approx(getattr(tank, name), rel=1e-6)
 
@@ -278,8 +340,152 @@ def test_noise_correlation_of_a_known_pair():
     densities = {"drain": drain, "gate": gate,
                  "sum": drain + gate + 2.0 * (np.conj(cross)).real,
                  "quadrature": drain + gate - 2.0 * (np.conj(cross)).imag}
-    fitted = model_bench.noise_constants(densities, 300.0, 1.0, 1.0, 1.0)
+    fitted = model_fit.noise_constants(densities, 300.0, 1.0, 1.0, 1.0)
     assert fitted["correlation"] == pytest.approx(0.5j, abs=1e-12)
+
+
+# the low-gain network, as the macro's runs measure it
+
+OMEGA = 2.0 * math.pi * constants.GAIN_FREQUENCY
+NETWORK = (model.Branch("in", model.GROUND, 200.0, 20e-12, "in"),
+           model.Branch("src", model.GROUND, 2.5, 2.5e-12, "src"),
+           model.Branch("in", "src", 0.0, 0.3e-15, "in_src"))
+
+
+def _port_results(branches, voltages=((1.0 + 0.5j, -0.2j), (0.3, 2.0 - 1.0j))):
+    """Port currents of a network of known branches at the given port voltages, a column for each test."""
+    y = np.zeros((2, 2), dtype=complex)
+    index = {"in": 0, "src": 1}
+    for branch in branches:
+        admittance = 1.0 / model.branch_impedance(branch, OMEGA)
+        for a, b, sign in ((branch.a, branch.a, 1.0), (branch.b, branch.b, 1.0), (branch.a, branch.b, -1.0),
+                           (branch.b, branch.a, -1.0)):
+            if a in index and b in index:
+                y[index[a], index[b]] += sign * admittance
+    voltages = np.array(voltages)
+    return y @ voltages, voltages
+
+
+def test_low_gain_fit_recovers_its_branches():
+    fitted = model_fit.fit_low_gain(["in", "src"], *_port_results(NETWORK))
+    assert [branch.name for branch in fitted] == ["in", "src", "in_src"]
+    for branch, known in zip(fitted, NETWORK):
+        assert (branch.a, branch.b) == (known.a, known.b)
+        assert branch.resistance == pytest.approx(known.resistance, rel=1e-9, abs=1e-9)
+        assert branch.capacitance == pytest.approx(known.capacitance, rel=1e-9)
+
+
+def test_low_gain_fit_leaves_out_a_coupling_of_rounding():
+    currents, voltages = _port_results(NETWORK[:2])
+    currents[0, 1] += 1e-16
+    assert [branch.name for branch in model_fit.fit_low_gain(["in", "src"], currents, voltages)] == ["in", "src"]
+
+
+def _macro_ports(folder, gate_input="model_ports_gate_input.dat", src="model_ports_src.dat"):
+    shutil.copy(CASES / gate_input, folder / "macro_port_gate_input.dat")
+    if src:
+        shutil.copy(CASES / src, folder / "macro_port_src.dat")
+
+
+def test_low_gain_ports_read(tmp_path):
+    # the extracted network at tt in high gain: about 160 ohm and 25 fF at the
+    # gate input, 283 fF at src and 0.33 fF between them
+    _macro_ports(tmp_path)
+    currents, voltages = model_bench.read_ports(tmp_path, "macro", ["gate_input", "src"])
+    shunt, source, coupling = model_fit.fit_low_gain(["in", "src"], currents, voltages)
+    assert shunt.resistance == pytest.approx(159.93, rel=1e-4)
+    assert shunt.capacitance == pytest.approx(25.171e-15, rel=1e-4)
+    assert source.capacitance == pytest.approx(283.35e-15, rel=1e-4)
+    assert coupling.capacitance == pytest.approx(0.33348e-15, rel=1e-4)
+
+
+def test_low_gain_port_result_missing_fails(tmp_path):
+    _macro_ports(tmp_path, src=None)
+    with pytest.raises(WrdataError, match="missing"):
+        model_bench.read_ports(tmp_path, "macro", ["gate_input", "src"])
+
+
+def test_low_gain_port_result_at_another_frequency_fails(tmp_path):
+    _macro_ports(tmp_path, src="model_ports_src_wrong_frequency.dat")
+    with pytest.raises(MeasurementError, match="expected one row at 2.45e"):
+        model_bench.read_ports(tmp_path, "macro", ["gate_input", "src"])
+
+
+def test_low_gain_port_result_without_phase_fails(tmp_path):
+    _macro_ports(tmp_path, src="model_ports_src_real.dat")
+    with pytest.raises(MeasurementError, match="is real"):
+        model_bench.read_ports(tmp_path, "macro", ["gate_input", "src"])
+
+
+def test_low_gain_ports_driven_alike_fail(tmp_path):
+    # the same test twice leaves the admittance matrix unknown
+    _macro_ports(tmp_path, src="model_ports_gate_input.dat")
+    currents, voltages = model_bench.read_ports(tmp_path, "macro", ["gate_input", "src"])
+    with pytest.raises(MeasurementError, match="independently"):
+        model_fit.fit_low_gain(["in", "src"], currents, voltages)
+
+
+def test_low_gain_fit_refuses_what_is_not_the_network():
+    inductive = model.Branch("in", model.GROUND, 200.0, -20e-12, "in")
+    with pytest.raises(MeasurementError, match="not that of a resistor in series with a capacitor"):
+        model_fit.fit_low_gain(["in", "src"], *_port_results((inductive, NETWORK[1])))
+    negative = model.Branch("src", model.GROUND, -2.5, 2.5e-12, "src")
+    with pytest.raises(MeasurementError, match="not that of a resistor in series with a capacitor"):
+        model_fit.fit_low_gain(["in", "src"], *_port_results((NETWORK[0], negative)))
+    inverted = model.Branch("in", "src", 0.0, -0.3e-15, "in_src")
+    with pytest.raises(MeasurementError, match="coupling between in and src"):
+        model_fit.fit_low_gain(["in", "src"], *_port_results(NETWORK[:2] + (inverted,)))
+    currents, voltages = _port_results(NETWORK)
+    with pytest.raises(MeasurementError, match="2 by 2"):
+        model_fit.fit_low_gain(["in", "src"], currents[:1], voltages)
+    with pytest.raises(MeasurementError, match="not finite"):
+        model_fit.fit_low_gain(["in", "src"], currents * np.nan, voltages)
+
+
+def test_record_without_the_low_gain_network_fails():
+    measured = model_fit.Measured(
+        parameters={point: matched(json.loads((CASES / "model_matched_input.json").read_text()))[0]
+                    for point in model_fit.OPERATING_POINTS},
+        bias=BIAS, gate_voltages={"nominal": 0.8, "low": 0.79, "high": 0.81},
+        ls_currents={"nominal": 4e-3, "low": 3.8e-3, "high": 4.2e-3}, low_gain=NETWORK)
+    record = json.loads(json.dumps(model_fit.parameters_record(measured)))
+    assert model_fit.parameters_from_record(record).low_gain == NETWORK
+    del record["low_gain"]
+    with pytest.raises(MeasurementError, match="incomplete"):
+        model_fit.parameters_from_record(record)
+
+
+# the transistors' figures
+
+def _macro_tables(s11_db, nf_db):
+    frequencies = np.linspace(*constants.BAND, len(s11_db))
+    plane = (1.0 + 10.0 ** (np.asarray(s11_db) / 20.0)) / 2.0 + 0j
+    rfout = np.full(len(s11_db), 5.0 + 1.0j)
+    inoise = np.sqrt(10.0 ** (np.asarray(nf_db) / 10.0) * 4.0 * constants.BOLTZMANN * constants.T0 * constants.Z0)
+    ac = Table("macro_ac.dat", "frequency", frequencies, {constants.PLANE: plane, constants.RFOUT: rfout})
+    noise = Table("macro_noise.dat", "frequency", frequencies, {constants.INOISE: inoise})
+    return ac, noise
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_macro_figures_take_the_worst_of_the_band_at_either_edge(order):
+    s11_db = [-9.0, -12.0, -14.0, -15.0][::order]
+    nf_db = [2.0, 2.1, 2.3, 2.6][::order]
+    figures = model_bench.macro_figures(*_macro_tables(s11_db, nf_db))
+    assert figures["s11_max_db"] == pytest.approx(-9.0)
+    assert figures["nf_max_db"] == pytest.approx(2.6)
+    assert figures["gain_db"] == pytest.approx(20.0 * math.log10(abs(5.0 + 1.0j) / 0.5))
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_model_error_is_absolute_either_way(sign):
+    transistors = {"gain_db": 10.0, "nf_max_db": 8.0, "s11_max_db": -13.0}
+    modelled = {"gain_low_db": 10.0 + sign * 0.1, "nf_low_db": 8.0 - sign * 0.2, "s11_low_db": -13.0 + sign * 0.3}
+    errors = model_bench.compared(modelled, transistors, "low")
+    assert errors["gain_low_error_db"] == pytest.approx(0.1)
+    assert errors["nf_low_error_db"] == pytest.approx(0.2)
+    assert errors["s11_low_error_db"] == pytest.approx(0.3)
+    assert errors["transistor_gain_low_db"] == 10.0
 
 
 def test_bench_whose_simulation_fails_exits_without_figures(tmp_path):
