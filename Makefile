@@ -30,9 +30,13 @@ signoff: build
 	set -e; for config in $(SIGNOFF_CONFIGS); do signoff run $$config; done
 
 # each block's shortest bench at the crossings of the ranges, outside CI
-CROSSINGS := ff_hot_low_supply,ss_cold_high_supply,ss_passives_low,ff_passives_high
+SUPPLY_CROSSINGS := ff_hot_low_supply,ss_cold_high_supply
+PASSIVE_CROSSINGS := ss_passives_low,ff_passives_high
+MIM_POLY_CROSSINGS := ss_hot_res_low_cap_high,ss_hot_res_high_cap_low,ff_hot_res_high_cap_low,ff_hot_res_low_cap_high,ff_cold_res_low_cap_high
+CROSSINGS := $(SUPPLY_CROSSINGS),$(PASSIVE_CROSSINGS),$(MIM_POLY_CROSSINGS)
 crossings: build
-	signoff sim design/crossings.toml sparam noise stability tone_gain mirror_drawn switch wakeup powerdown --corner $(CROSSINGS) --samples 0 --out build/crossings
+	signoff sim design/crossings.toml sparam noise stability tone_gain mirror_drawn switch wakeup powerdown compression \
+	    mode_switch --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # 1000 wake events of the model across temperature and supply, outside CI
 wake-events: build

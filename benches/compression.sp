@@ -25,8 +25,9 @@ xdut rfin rfout iref bias_en bias_en_b fast_charge fast_charge_b low_gain vdd 0 
 vlo lo 0 0.9
 xmixer rfout lo 0 mixer_quad
 
-* the tone_gain bench's step, 20 ns to settle and two 20 ns windows
-.tran 5p 60n 0 5p
+* the tone_gain bench's step, 40 ns to settle and two 20 ns windows, because
+* deep in compression the cascode gate takes some 30 ns to settle
+.tran 5p 80n 0 5p
 .option minbreak=1f
 
 .control
@@ -53,7 +54,7 @@ wrdata compression_ac_high.dat v(rfout)
 * low gain
 alterparam low_gain_mode = 1
 let level = 1
-foreach tone_dbm -30 -10 -5 -3 0 3
+foreach tone_dbm -30 -10 -5 -3 0 3 6 9
   alterparam tone_dbm = $tone_dbm
   reset
   run

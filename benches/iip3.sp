@@ -7,8 +7,10 @@ hulrx two-tone third-order intercept at 2.445 and 2.455 GHz, analog macro awake
 .param vdd=1.8 vdd_ao=1.8
 .param low_gain_mode=0
 
-* power of each tone available from the 50 ohm source
-.param tone_dbm=-45
+* power of each tone available from the 50 ohm source, 10 db higher in low
+* gain so that the products stay well above the simulator's noise
+.param tone_step=0
+.param tone_dbm={-45 + 10*low_gain_mode + tone_step}
 .param tone_emf={2*sqrt(2*50*1e-3*10**(tone_dbm/10))}
 
 * supply, control levels and reference, macro awake
@@ -45,8 +47,8 @@ save rfout emf
 set wr_vecnames
 set wr_singlescale
 let level = 1
-foreach tone_dbm -45 -40 -35
-  alterparam tone_dbm = $tone_dbm
+foreach tone_step 0 5 10
+  alterparam tone_step = $tone_step
   reset
   run
   wrdata iip3_level{$&level}.dat v(rfout) v(emf)

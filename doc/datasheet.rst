@@ -6,8 +6,10 @@ nfet_01v8 devices is inductively degenerated, and a MIM capacitor (cap_mim_m3_1)
 device sized for a 4 mA budget reach both the 50 ohm match and near-minimum noise figure (power-constrained simultaneous noise and input
 matching). A current mirror biases the input device from a reference current through a res_high_po filter resistor, which a
 fast-charge switch bypasses during wake-up. A sequencer on an always-on supply runs the wake-up from a 32 MHz clock and asserts READY
-once the gain has settled. The macro gives 19.2 dB of voltage gain at its worst corner at a noise figure of at most 2.9 dB, draws
-7.8 mW at the typical corner, idles under 4 nA and is ready within 0.25 us of enable at the least fast-charge count.
+once the gain has settled. The macro gives 18.7 dB of voltage gain at its worst corner at a noise figure of at most 3.1 dB, draws
+7.8 mW at the typical corner, idles under 4 nA and is ready within 0.25 us of enable at the least fast-charge count. For strong
+signals LOW_GAIN selects a low-gain mode, 10.0 to 11.8 dB lower, in which the input 1 dB compression point rises to -4.5 dBm at the
+worst corner.
 
 Block diagram
 -------------
@@ -22,9 +24,11 @@ Block diagram
                              IREF ------ M3 (diode)       Cex    CASG -- S_div, R1, R2, Ccas, S_cc
                                          |                |
                                         S_cut   S_gc      Ls (Q 8) -- VSS
-    CLK EN RST_N CHARGE[3:0] --> sequencer (VDD_AO) --> drivers --> bias_en, fast_charge --> READY
+                                                          ||
+                 low-gain network: Rsh + S_sh from the gate input, Cs + S_cs across Ls, both on low_gain
+    CLK EN RST_N LOW_GAIN CHARGE[3:0] --> sequencer (VDD_AO) --> drivers --> bias_en, fast_charge, low_gain --> READY
 
-Three blocks are drawn, each by a klayout.db script in layout/, and extracted with their wiring capacitance. The coils, the off-chip
+Four blocks are drawn, each by a klayout.db script in layout/, and extracted with their wiring capacitance. The coils, the off-chip
 Lg (6.9 nH, Q 30), Ls (1.3 nH, Q 8) and Ltank (1.8 nH, Q 8), are lumped models at 2.45 GHz, and the gate resistance of M1 (6.6 ohm, from the drawn fingers and buses) is a kit
 poly resistor in series with the input, because the device model leaves it out.
 
@@ -48,14 +52,23 @@ poly resistor in series with the input, because the device model leaves it out.
      - Ctune (32.1 by 32.1 um, 2.08 pF) and its 0.5 ohm damping resistor
      - 35.5 by 41.8 um
      - 54.0 fF
+   * - low_gain_network
+     - Cs (35 by 35 um, 2.5 pF) with its switch S_cs (300/0.15 um), and the shunt Rsh (res_high_po, 5.73 by 2.25 um) with its
+       switch S_sh (20/0.15 um)
+     - 42.7 by 47.0 um
+     - 169 fF
 
 In lna_core the input device, its cascode and the mirror share one diffusion strip of 116 gates. M1's drain and M2's source share a
 diffusion in each cascode pair, with one contact for its label and no metal. M3 and its replica sit in the middle of the strip, and
 eleven tied-off dummy gates at each end keep every active gate at least 5.1 um from a diffusion end, so that the mirror and M1 see the same edge stress. A connected p+
 guard ring surrounds the strip. Every finger is contacted at both ends, and the gate buses of M1 are strapped on met4. The MIM top
 plates are reached by a few narrow met4 strips, so that the extraction counts little wiring between the plates. Each block passes its
-own configuration (``signoff run signoff/lna_core.toml``, ``signoff/cascode_bias.toml`` and ``signoff/tank_capacitor.toml``, SIGNOFF
-PASS: no DRC error in the kit's KLayout deck or in Magic's full rules, and an LVS match).
+own configuration (``signoff run signoff/lna_core.toml``, ``signoff/cascode_bias.toml``, ``signoff/tank_capacitor.toml`` and
+``signoff/low_gain_network.toml``, SIGNOFF PASS: no DRC error in the kit's KLayout deck or in Magic's full rules, and an LVS match).
+In the low-gain network the two switches share one row inside a connected p+ guard ring, with every finger contacted at both ends.
+S_cs's drains rise on a met3 strap as wide as the switch straight into the bottom plate of Cs, and the sources of both switches
+return on one met2 sheet to the VSS ring, so that the current of the resonance of Cs with Ls circulates in a short loop. The top
+plate of Cs is reached by four narrow met4 strips, and the gate input and src sit at opposite corners of the block.
 
 .. image:: lna_core_layout.png
    :alt: lna_core as drawn
@@ -65,6 +78,9 @@ PASS: no DRC error in the kit's KLayout deck or in Magic's full rules, and an LV
 
 .. image:: tank_capacitor_layout.png
    :alt: tank_capacitor as drawn
+
+.. image:: low_gain_network_layout.png
+   :alt: low_gain_network as drawn
 
 Ports
 -----
@@ -112,6 +128,10 @@ Ports
      - input
      - VDD_AO
      - enable, level-sensitive; low clears the bias at once
+   * - LOW_GAIN
+     - input
+     - VDD_AO
+     - low-gain mode when high, synchronised to CLK; must be high above -13.4 dBm at RFIN
    * - CHARGE[3:0]
      - input
      - VDD_AO
@@ -169,8 +189,8 @@ Electrical characteristics
 
 Each figure is the least, the typical (tt) and the greatest value over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
 (1.62 V, 85 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their high corner at ss and low
-corner at ff. "Extracted" figures are from ``signoff run signoff/hulrx.toml`` with lna_core, the cascode divider and the tank
-capacitor extracted from their layouts and the coils on their models. "Schematic" figures have every block on its schematic. "Model" figures are from hulrx/model.py with its
+corner at ff. "Extracted" figures are from ``signoff run signoff/hulrx.toml`` with lna_core, the cascode divider, the tank capacitor
+and the low-gain network extracted from their layouts and the coils on their models, in high gain unless a row says otherwise. "Schematic" figures have every block on its schematic. "Model" figures are from hulrx/model.py with its
 parameters from the model bench's block simulations at the same corner. Gain is 20 log10 of |V(RFOUT)| over half the source's EMF
 (the source's available voltage), into the mixer quad, with the source at 290 K and the off-chip Lg of Q 30.
 
@@ -185,30 +205,30 @@ parameters from the model bench's block simulations at the same corner. Gain is 
      - Limit
      - Source
    * - Voltage gain at 2.45 GHz
-     - 19.24 (ss_hot)
-     - 22.06
-     - 22.06
+     - 18.69 (ss_hot)
+     - 21.55
+     - 21.55
      - dB
      - at least 11
      - extracted, sparam
    * - Noise figure, worst over 2.40 to 2.48 GHz
-     - 1.34 (ff_cold)
-     - 2.09
-     - 2.86 (ss_hot)
+     - 1.44 (ff_cold)
+     - 2.25
+     - 3.10 (ss_hot)
      - dB
      - at most 4.5
      - extracted, noise
    * - S11, worst over 2.40 to 2.48 GHz
-     - -18.61 (ss_cold)
-     - -14.65
-     - -11.01 (ff_cold)
+     - -17.29 (ss_cold)
+     - -14.09
+     - -10.91 (ff_cold)
      - dB
      - at most -8 (stretch -10)
      - extracted, sparam
    * - S12 at 2.45 GHz
      - -39.2 (ss_hot)
-     - -37.6
-     - -36.1 (ff_cold)
+     - -37.5
+     - -36.0 (ff_cold)
      - dB
      -
      - extracted, stability
@@ -220,16 +240,16 @@ parameters from the model bench's block simulations at the same corner. Gain is 
      - at most 1
      - extracted, wakeup
    * - Gain error from READY on, 20 ns windows, CHARGE = 8
-     - 0.0009 (ff_cold)
+     - 0.0012 (ff_cold)
      - 0.015
      - 0.021 (ff_hot)
      - dB
      - at most 1
      - extracted, wakeup
    * - Settled gain of the whole macro on a -40 dBm tone
-     - 19.21 (ss_hot)
-     - 22.06
-     - 22.06
+     - 18.69 (ss_hot)
+     - 21.56
+     - 21.56
      - dB
      - at least 11
      - extracted, wakeup
@@ -248,9 +268,9 @@ parameters from the model bench's block simulations at the same corner. Gain is 
      - at most 1 at ff_hot
      - extracted, powerdown
    * - Least Edwards-Sinsky mu, 0.1 to 10 GHz
-     - 1.013 (ff_cold)
-     - 1.019
-     - 1.027 (ss_hot)
+     - 1.012 (ff_cold)
+     - 1.018
+     - 1.026 (ss_hot)
      -
      - at least 1
      - extracted, stability
@@ -263,15 +283,15 @@ parameters from the model bench's block simulations at the same corner. Gain is 
      - extracted, stability
    * - IIP3, two tones at 2.445 and 2.455 GHz
      -
-     - -2.43
+     - -2.60
      -
      - dBm
      - at least -12 (stretch)
      - schematic, ``make iip3``
    * - Model gain less the transistors' gain, absolute
-     - 0.020 (ff_cold)
-     - 0.030
-     - 0.033 (ss_cold)
+     - 0.022 (ff_cold)
+     - 0.032
+     - 0.036 (ss_hot)
      - dB
      - at most 0.5
      - model against extracted, model
@@ -321,7 +341,7 @@ parameters from the model bench's block simulations at the same corner. Gain is 
 The figures of the gain, noise figure, S11, wake-up, stability and power rows are those of the sign-off run named above. The active
 power row's limit applies at tt only, and the other corners are given for reference. It holds the drivers of the switches but not the
 sequencer's flops, which run in the logic simulator and draw no current in ngspice. The flow's estimate for the sequencer adds
-0.025 mW (see Sequencer). The noise figure comes from ``.noise`` with the macro awake and the sequencer static, because ngspice has no
+0.031 mW (see Sequencer). The noise figure comes from ``.noise`` with the macro awake and the sequencer static, because ngspice has no
 periodic noise analysis.
 
 .. image:: gain_s11.png
@@ -331,10 +351,130 @@ periodic noise analysis.
    :alt: noise figure against frequency, drawn blocks extracted, tt, ss_hot and ff_hot
 
 The gain peaks at 2.455 GHz at tt, 2.330 GHz at ss_hot and 2.590 GHz at ff_hot, where the MIM capacitance of the tank moves with the
-cap corner (``make plots``, which runs ``signoff sim signoff/hulrx.toml sparam noise --corner tt,ss_hot,ff_hot --samples 0``, extracted
-blocks). S11 has its minimum above the band, at 2.53 GHz at tt, and the match's worst corners are the fast ones, where the real part at
-the source plane falls to about 29 ohm. With Cex at 9 by 9 um the match holds -8 dB with the off-chip Lg within 10 % of 6.9 nH at every
-corner, and not with Lg 20 % low (-7.1 dB at ff_cold).
+cap corner, and low gain peaks 20 to 30 MHz lower (``make plots``, which runs ``signoff sim signoff/hulrx.toml sparam noise
+compression --corner tt,ss_hot,ff_hot --samples 0``, extracted blocks). S11 has its minimum above the band, at 2.52 GHz at tt, and
+the match's worst corners are the fast ones, where the real part at the source plane falls to about 29 ohm. Before the low-gain
+network was added, the match held -8 dB with the off-chip Lg within 10 % of 6.9 nH at every corner, and not with Lg 20 % low
+(-7.1 dB at ff_cold); that sweep has not been run again with the network.
+
+Low-gain mode
+-------------
+
+In low gain the network's two switches close. Cs (2.5 pF) across Ls puts their parallel resonance near 2.8 GHz, 1.14 times the band,
+which raises the impedance in M1's source about four times at 2.45 GHz, and Rsh (about 240 ohm with its switch) from the gate input
+to VSS takes the rest of the step and brings the input's real part back towards 50 ohm. M1 then carries about 11 dB less signal
+current at the same bias, so its own compression, which sets the high-gain compression, moves up with the step. Nothing of the mode
+sits on RFOUT, CASG, the gate node or the mirror, and the supply current is the same in both modes. The mode is for inputs above
+-13.4 dBm, where high gain drives M2 past 1.98 V from drain to source (ff_cold; -13.3 dBm at tt).
+
+.. list-table:: Both modes, extracted, over the five corners (``signoff run signoff/hulrx.toml`` unless named)
+   :header-rows: 1
+
+   * - Parameter
+     - High gain, min / typ / max
+     - Low gain, min / typ / max
+     - Limit
+     - Source
+   * - Voltage gain at 2.45 GHz (dB)
+     - 18.69 (ss_hot) / 21.55 / 21.55
+     - 8.06 (ss_cold) / 10.70 / 10.70
+     - high at least 11
+     - sparam
+   * - Gain step, high less low (dB)
+     - 
+     - 9.96 (ff_hot) / 10.85 / 11.79 (ss_cold)
+     - 9 to 15
+     - sparam
+   * - Noise figure, worst over 2.40 to 2.48 GHz (dB)
+     - 1.44 (ff_cold) / 2.25 / 3.10 (ss_hot)
+     - 6.74 (ff_cold) / 8.26 / 9.38 (ss_hot)
+     - at most 4.5 / 10
+     - noise
+   * - S11, worst over 2.40 to 2.48 GHz (dB)
+     - -17.29 (ss_cold) / -14.09 / -10.91 (ff_cold)
+     - -17.58 (ss_hot) / -13.93 / -11.33 (ff_cold)
+     - at most -8
+     - sparam
+   * - Input 1 dB compression, available power (dBm)
+     - -12.46 (ss_cold) / -9.86 / -9.29 (ff_hot)
+     - -4.48 (ss_hot) / 0.42 / 3.29 (ff_cold)
+     - at least -13 / -5
+     - compression
+   * - IIP3, two tones at 2.445 and 2.455 GHz (dBm)
+     - -3.35 (ss_cold) / -1.55 / -1.11 (ff_cold); not measured at ss_hot and ff_hot
+     - 4.45 (ss_hot) / not measured / 4.77 (ss_cold); not measured at tt, ff_cold and ff_hot
+     - high at least -12 at tt (stretch)
+     - iip3, doc/records/iip3_modes.txt
+   * - Largest peak drain-source voltage of M1, M2 and the switches, -10 dBm tone (V)
+     - 
+     - 1.52 (ss_hot) / 1.62 / 1.62 (tt)
+     - low at most 1.98
+     - compression
+   * - The same at -5 dBm (V)
+     - 
+     - 1.66 (ss_hot) / 1.84 / 1.84 (tt)
+     - 
+     - compression
+   * - Least Edwards-Sinsky mu, 0.1 to 40 GHz
+     - 1.011 (ff_cold) / 1.017 / 1.025 (ss_hot)
+     - 1.011 (ff_cold) / 1.017 / 1.025 (ss_hot)
+     - at least 1
+     - stability
+   * - S12 at 2.45 GHz (dB)
+     - -39.2 (ss_hot) / -37.5 / -36.0 (ff_cold)
+     - -39.9 (ff_cold) / -39.6 / -38.9 (ff_hot)
+     - 
+     - stability
+   * - Active power, settled (mW)
+     - 6.92 (ss_cold) / 7.80 / 9.11 (ff_hot)
+     - 7.12 at ss_hot against 7.13 in high gain
+     - at most 10 at tt
+     - wakeup; low gain from doc/records/wakeup_low_gain.txt
+   * - Model gain less the transistors', absolute (dB)
+     - 0.022 (ff_cold) / 0.032 / 0.036 (ss_hot)
+     - 0.037 (ff_cold) / 0.068 / 0.071 (ss_cold)
+     - at most 0.5
+     - model
+
+The two-tone bench could not give IIP3 everywhere, and its checks refused the corners named in the table: in high gain at ss_hot
+and ff_hot, and in low gain at tt, the third-order product's slope lay more than 0.2 from 3 over the three levels, and in low gain at
+ff_cold and ff_hot a product had not settled within 0.1 dB between its windows. In low gain the tones are -35, -30 and -25 dBm each.
+The row of the specification is met at tt in high gain, where it is set: -2.60 dBm on the schematic (``make iip3``) and -1.55 dBm
+extracted.
+
+.. image:: compression.png
+   :alt: single-tone gain against input level in both modes, drawn blocks extracted, tt, ss_hot and ff_hot
+
+LOW_GAIN is taken through two flops clocked by CLK and cleared with EN, so the sequencer sees it on the same edges as EN. At wake it
+is applied on the edge that asserts bias_en, and the charge covers its settling. While awake the switches follow the pin three clock
+edges after the pin is sampled, through an inv_4 on VDD_AO. A change of mode before READY holds READY low for two more cycles; a
+change after READY leaves READY high. EN low or RST_N low opens both switches at once, so the macro is always in high gain while it
+is powered down and wakes in the mode that the pin then holds.
+
+.. list-table:: LOW_GAIN timing, whole macro with its sequencer, -40 dBm tone (``signoff run signoff/hulrx.toml``, mode_switch)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Pin edge to the switches
+     - 2 to 3 clock cycles and the driver, 63 to 94 ns at 32 MHz
+   * - Pin edge to the gain within 1 dB of its new value, to low gain
+     - 0.113 to 0.115 us
+   * - Pin edge to the gain within 1 dB of its new value, to high gain
+     - 0.086 to 0.087 us
+   * - READY after a mode change before READY
+     - two cycles after the change, at the earliest
+   * - READY after a mode change after READY
+     - stays high (no drop at any corner)
+
+A wake in low gain at ss_hot, with LOW_GAIN high from the start, reads READY 0.368 us after EN, a gain error of 0.0064 dB from READY
+on and a settled gain of 8.47 dB (``signoff sim signoff/hulrx.toml wakeup --corner ss_hot --at low_gain_pin=1``, recorded in
+doc/records/wakeup_low_gain.txt). The same run reports the rows function and function_tt as missed, because they hold the settled
+gain to the high-gain limit of 11 dB.
+
+The network is designed at the five corners, where the MIM and the poly resistor move together. With the two passives apart the
+step and the low-gain noise figure lose their margin: the step reads 8.96 dB with poly high and MIM low, and the noise figure
+10.02 dB with poly low and MIM high, both at ss and 85 C (design review, crossings).
 
 Power-down
 ----------
@@ -347,18 +487,20 @@ operation).
 Stability
 ---------
 
-The macro is unconditionally stable as a two-port from 0.1 to 40 GHz at every corner. The least Edwards-Sinsky mu up to 10 GHz is 1.013
-at ff_cold and lies at 10 GHz at every corner, where Ctune and Lg leave both ports nearly lossless. Up to 40 GHz it is 1.011 at ff_cold
-(at 23.9 GHz), and at the other corners it lies at 40 GHz, the top of the sweep. A 0.5 ohm resistor in series with Ctune damps the
-tank out of band. S12 at 2.45 GHz is -37.6 dB at tt and -36.1 dB at ff_cold, its worst corner (``signoff run signoff/hulrx.toml``,
+The macro is unconditionally stable as a two-port from 0.1 to 40 GHz at every corner in both modes. The least Edwards-Sinsky mu up to
+10 GHz is 1.012 at ff_cold and lies at 10 GHz at every corner, where Ctune and Lg leave both ports nearly lossless. Up to 40 GHz it is
+1.011 at ff_cold (at 12.9 GHz), and at the other corners it lies at 40 GHz, the top of the sweep. In low gain it is 1.011 at ff_cold,
+at 40 GHz at every corner. A 0.5 ohm resistor in series with Ctune damps the
+tank out of band. S12 at 2.45 GHz is -37.5 dB at tt and -36.0 dB at ff_cold, its worst corner (``signoff run signoff/hulrx.toml``,
 extracted, stability bench with port 2 held at VDD).
 
 Linearity
 ---------
 
-IIP3 is -2.43 dBm at tt on the schematic, with two tones of -45, -40 and -35 dBm each at 2.445 and 2.455 GHz, taken from the worse of
+IIP3 is -2.60 dBm at tt on the schematic, with two tones of -45, -40 and -35 dBm each at 2.445 and 2.455 GHz, taken from the worse of
 the two third-order products (``make iip3``, recorded in doc/records/iip3.txt). The fundamental's slope is 0.999 and the product's
-2.992. The same bench with the drawn blocks extracted reads -1.44 dBm (``signoff run signoff/hulrx.toml``). The transient runs at a 5 ps step
+2.874. The same bench with the drawn blocks extracted reads -1.55 dBm (``signoff run signoff/hulrx.toml``). The low-gain figures and
+the other corners are in the table of the low-gain mode. The transient runs at a 5 ps step
 with reltol 1e-5 and a steady step, because the trapezoidal rule moves the tank's resonance with the step and a varying step
 modulates the tones onto the products.
 
@@ -383,67 +525,85 @@ extracted).
      - Limit
    * - Voltage gain at 2.45 GHz (dB)
      - tt
-     - 21.95
-     - 22.05
-     - 22.15
-     - 0.052
+     - 21.45
+     - 21.55
+     - 21.64
+     - 0.049
      - at least 11
    * - Current of M1 over IREF
      - tt
      - 9.27
      - 9.70
-     - 10.10
+     - 10.09
      - 0.22 (2.3 %)
      - 9 to 11
    * - Current of M1 over IREF, drawn edge distances
      - tt
-     - 9.24
+     - 9.25
      - 9.68
      - 10.07
      - 0.22 (2.3 %)
      - 9 to 11
    * - S11 (dB)
      - tt
-     - -14.85
-     - -14.63
-     - -14.30
+     - -14.28
+     - -14.05
+     - -13.73
      - 0.13
      - at most -8
    * - S11 (dB)
      - ff_hot
-     - -11.26
-     - -11.14
-     - -10.97
-     - 0.075
+     - -11.18
+     - -11.04
+     - -10.88
+     - 0.084
      - at most -8
    * - Noise figure (dB)
      - tt
-     - 2.05
-     - 2.09
-     - 2.13
+     - 2.21
+     - 2.25
+     - 2.29
      - 0.018
      - at most 4.5
    * - Noise figure (dB)
      - ss_hot
-     - 2.82
-     - 2.87
-     - 2.91
-     - 0.023
+     - 3.05
+     - 3.10
+     - 3.13
+     - 0.022
      - at most 4.5
+   * - Gain step, high less low (dB)
+     - tt
+     - 10.78
+     - 10.85
+     - 10.95
+     - 0.041
+     - 9 to 15
+   * - Noise figure in low gain (dB)
+     - ss_hot
+     - 9.33
+     - 9.39
+     - 9.44
+     - 0.023
+     - at most 10
 
 Model
 -----
 
 hulrx/model.py holds the macro's small-signal circuit as nodal equations: the 50 ohm source with Lg and its loss, the pad, Rg, Cb, Cex,
-M1 and M2 with gm, gmb, gds and their terminal capacitances, Ls with its loss, the cascode-gate node, the tank and the mixer quad, and
-the extracted wiring of the core. It reduces to the input impedance Zin = Rg + jw(Lg + Ls) + 1/(jwCt) + gm Ls/Ct of *Performance
+M1 and M2 with gm, gmb, gds and their terminal capacitances, Ls with its loss, the cascode-gate node, the tank and the mixer quad, the
+extracted wiring of the core, and the low-gain network as one series R and C from the gate input and one from src, in each state. It reduces to the input impedance Zin = Rg + jw(Lg + Ls) + 1/(jwCt) + gm Ls/Ct of *Performance
 Analysis of Inductively Degenerated CMOS LNA*, section 2.2, when the extra parts are taken out. Noise is the channel noise
 4kT gamma gd0 with induced gate noise and its correlation, fitted at each corner to a ``.noise`` run of one finger. Wake-up settling
 follows IREF charging the gate node while S_fc is closed, the charge step at its release, and the decay through Rf after it.
 
 The model bench (``python3 -m hulrx.model_bench``, the bench model in signoff/hulrx.toml) runs the block simulations at each corner
 through the extracted core, fits the parameters, runs the model, and simulates the extracted macro's gain, noise figure and S11 in
-the same command.
+the same command, in both modes. The low-gain network's two arms are measured in place in the bench's own run of the macro, because
+its off switches sit at 0 V from drain to source, where the kit's model takes the drain from the sign of a rounding residue and a
+run of the block alone can land on the other choice. The model's noise figure in low gain reads 0.05 to 0.14 dB above the
+transistors', because the kit's model makes the on switch somewhat quieter than the thermal noise of its resistance. The fit is
+in hulrx/model_fit.py and the decks are in hulrx/model_bench.py.
 
 .. list-table:: Model against the extracted transistors (``signoff run signoff/hulrx.toml``)
    :header-rows: 1
@@ -452,46 +612,58 @@ the same command.
      - Gain, model / transistors (dB)
      - Noise figure, model / transistors (dB)
      - S11, model / transistors (dB)
+     - Low gain, model / transistors (dB)
+     - Noise figure in low gain, model / transistors (dB)
      - Release time constant (ns)
    * - tt
-     - 22.09 / 22.06
-     - 2.080 / 2.088
-     - -14.62 / -14.65
+     - 21.59 / 21.55
+     - 2.240 / 2.248
+     - -14.06 / -14.09
+     - 10.77 / 10.70
+     - 8.32 / 8.26
      - 93
    * - ss_cold
-     - 20.39 / 20.36
-     - 1.766 / 1.773
-     - -18.55 / -18.61
+     - 19.89 / 19.85
+     - 1.917 / 1.924
+     - -17.23 / -17.29
+     - 8.13 / 8.06
+     - 8.15 / 8.07
      - 112
    * - ss_hot
-     - 19.27 / 19.24
-     - 2.851 / 2.864
-     - -17.17 / -17.23
+     - 18.72 / 18.69
+     - 3.088 / 3.102
+     - -15.65 / -15.70
+     - 8.57 / 8.51
+     - 9.43 / 9.38
      - 120
    * - ff_cold
-     - 21.73 / 21.71
-     - 1.339 / 1.342
-     - -10.98 / -11.01
+     - 21.21 / 21.19
+     - 1.436 / 1.438
+     - -10.88 / -10.91
+     - 9.62 / 9.58
+     - 6.88 / 6.74
      - 70
    * - ff_hot
-     - 20.27 / 20.25
-     - 2.337 / 2.344
-     - -11.13 / -11.15
+     - 19.74 / 19.71
+     - 2.502 / 2.508
+     - -11.03 / -11.05
+     - 9.80 / 9.75
+     - 8.35 / 8.28
      - 75
 
-The model's gain error at READY for CHARGE = 8 is 0.002 to 0.018 dB over the corners, against 0.0009 to 0.021 dB from the wakeup bench
+The model's gain error at READY for CHARGE = 8 is 0.002 to 0.017 dB over the corners, against 0.0012 to 0.021 dB from the wakeup bench
 on the extracted blocks. ``make wake-events`` woke the model 1000 times at each process corner, with temperature drawn from -40 to
 85 C, the supply from 1.62 to 1.98 V, the phase of EN against the clock over one period and the mirror's error from its spread over
 the mismatch samples (sigma 2.3 %), from seed 2450. READY came 0.344 to 0.375 us after EN at CHARGE = 8 and 0.219 to 0.250 us at
-CHARGE = 4. The gain error at READY was at most 0.028 dB at tt, 0.017 dB at ss and 0.038 dB at ff, and no event failed a row. The
+CHARGE = 4. The gain error at READY was at most 0.028 dB at tt, 0.016 dB at ss and 0.037 dB at ff, and no event failed a row. The
 parameters between the grid points of the block simulations are interpolated, and doc/wake_events.rst gives the method and the
 interpolation's error.
 
 Sequencer
 ---------
 
-rtl/hulrx_seq.sv is checked in Icarus by a self-checking testbench against a cycle-level reference model (27 cases, 1419 checks, no
-failure) and by a reset test over 240 power-ups with unknown inputs (no unknown output). The stock OpenROAD flow for sky130hd routes
+rtl/hulrx_seq.sv is checked in Icarus by a self-checking testbench against a cycle-level reference model (54 cases, 3052 checks, no
+failure) and by a reset test over 960 power-ups with unknown inputs (no unknown output). The stock OpenROAD flow for sky130hd routes
 it with no routing, DRC or antenna violation (``signoff run signoff/hulrx.toml``, flow bench).
 
 .. list-table::
@@ -501,19 +673,19 @@ it with no routing, DRC or antenna violation (``signoff run signoff/hulrx.toml``
      - Value
      - Condition
    * - Worst slack, slow Liberty (ss, 100 C, 1.60 V)
-     - 0.857 ns (hold)
+     - 0.869 ns (hold)
      - 5 % derate, propagated clocks, 31.25 ns clock
    * - Worst slack, fast Liberty (ff, -40 C, 1.95 V)
-     - 0.108 ns (hold)
+     - 0.103 ns (hold)
      - as above
    * - Setup slack, both corners
      - about 22 ns
      - as above
    * - Power
-     - 24.8 uW
+     - 31.2 uW
      - tt, 25 C, 1.80 V, awake, clock running, other inputs static
    * - Area
-     - 701 um^2
+     - 892 um^2
      - cells, taps and hold buffers, in a 50 by 50 um die
 
 The kit's Liberty corners nearest the supply and temperature range are ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, so hold at
@@ -528,6 +700,10 @@ The SkyWater SKY130 PDK documentation (device details, 1.8 V NMOS FET) gives the
 - In power-down, S_cc holds the cascode gate at VSS while RFOUT stays at VDD through the tank, so M2 sees VDD from drain to gate, up to
   1.98 V.
 - The mixer quad's gates sit at VDD plus the signal, 1.98 V plus the swing against their bodies at VSS. A -40 dBm tone gives about
-  40 mV of peak swing at RFOUT at tt, from the 22.06 dB of the sign-off run's sparam bench.
+  40 mV of peak swing at RFOUT at tt, from the 21.55 dB of the sign-off run's sparam bench.
 
 Both exceed the models' range by at most 30 mV plus the signal at 1.98 V. Their effect on the devices' life is not analysed here.
+
+With a strong signal in high gain M2's drain swings above VDD, and its peak drain-source voltage reaches 1.98 V at -13.4 dBm at RFIN
+(ff_cold) and -13.3 dBm at tt (compression bench). The radio must select low gain above that level. In low gain the largest peak of
+M1, M2 and the network's switches is 1.62 V at -10 dBm and 1.84 V at -5 dBm (tt).

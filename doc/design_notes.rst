@@ -260,3 +260,57 @@ release gave 0.6605 mV and a time constant near 99 ns at tt (hand run, extracted
 **Gate move under the tone.** The model's gate move from release to READY is about 25 % below the wakeup bench's (0.48 against 0.65 mV
 at tt, ``signoff sim signoff/hulrx.toml model wakeup``, extracted core). Cause: once S_fc opens, the -40 dBm tone is rectified onto the gate through Rf, about 0.06 mV at tt, which a small-signal model
 can't hold, and the rest is the bench's own averaging windows. Its effect on the gain error at READY is at most 0.005 dB (ff_cold).
+
+Low-gain mode
+-------------
+
+The figures in this section that name no ``signoff`` command come from hand runs of copies of the sparam, noise, stability and
+compression decks with signoff's start-up file, on the extracted core with the low-gain network on its schematic.
+
+**M1 compresses on its own.** With the tank replaced by 20 ohm to VDD, so that RFOUT hardly swings, M1 lost 1 dB near -10.5 dBm at tt
+and near -12 dBm at ss_cold and ss_hot, about the same as the whole high-gain macro (-9.6 and -12 dBm). At -10 dBm its signal current
+is about 7 mA peak against a 3.9 mA bias. CASG held at VDD - 0.05 V gave M1 0.39 V of Vds at -10 dBm at ss_cold and still lost 0.9 dB
+there. Cause: M1's current limit, not its headroom, sets the compression. Fix: the whole step is taken in M1's signal current, ahead of
+its gate and in its source, and nothing is switched after M1.
+
+**A shunt alone runs out of match.** A resistor from the gate input to VSS took 4.9 dB of gain at 200 ohm with S11 at -8.9 dB and a
+noise figure of 7.25 dB at ss_hot, and at 100 ohm S11 read -5.5 dB. Cause: with the match held, the voltage at the gate input is fixed
+by the source, so the shunt's only lever is the mismatch it makes. Fix: a capacitor across Ls (Cs) raises the source impedance near
+their parallel resonance. Cs of 1.6 pF alone took 2.9 dB at ss_hot for 0.45 dB of noise figure, and with the shunt it lets the shunt
+restore the real part that Cs raises. The sizing script gives Cs from Ls for a resonance 1.14 times the band (2.50 pF, 35.2 um), so
+that the source stays inductive across the band.
+
+**Head resistance of res_high_po.** The first shunt, 2.85 by 2.0 um, read 455 ohm at ss_hot with its switch, where 240 ohm was meant.
+Cause: each head adds about 100 ohm at that width. Fix: 5.73 by 2.25 um, 200 ohm at tt, with the 38 ohm of its switch.
+
+**The off shunt costs noise in high gain.** A 40 um switch at the ground end of the shunt cost 0.25 dB of noise figure at ss_hot in high
+gain. Cause: its drain capacitance in series with the resistor loads the gate input with a lossy arm. Fix: 20 um, which cost 0.15 dB on
+the schematic and 0.24 dB with the drawn network (2.86 to 3.10 dB, ``signoff sim signoff/hulrx.toml noise``, extracted).
+
+**Hot corners lose step.** A 150 um switch under Cs gave a step of 8.88 dB at ss_hot. Cause: the switch's resistance in series with Cs
+damps the resonance, and it rises with temperature. Fix: 300 um, 2.5 to 3.6 ohm, and a step of 10.2 dB at ss_hot.
+
+**Step and noise figure at the MIM and poly crossings.** The MIM capacitance and the poly sheet resistance are independent, and the
+step rests on both. With the drawn network, ``signoff sim design/crossings.toml sparam noise`` read a step of 8.96 dB at ss_hot with
+poly high and MIM low, and 10.02 dB of noise figure in low gain at ss_hot with poly low and MIM high. Cause: the resonance of Cs
+with Ls lies 14 % above the band, so the MIM's 11.5 % moves the source impedance by 30 to 60 %, and the noise figure rises with
+the step. Every
+rebalance of Cs, its series resistance and the shunt that was tried (17 corners each, Cs 29 to 38 um, 3 to 14 ohm, shunt 1.2 to
+2.25 um) kept the worst noise figure about 1.06 dB above the least step, so no setting meets both at these two crossings. The
+crossings of design/crossings.toml that move both passives together are met. Not mended: both cases are listed in the design review.
+
+**A net named like a drawn cell.** With the block named low_gain, every sparam run of its configuration stopped at the operating
+point. Cause: signoff rewrites the probes under any instance whose line carries a net with the name of a drawn cell, and the control
+net was named low_gain, so xdut.xcore.rfg became xdut.xcore_rfg. Fix: the block is named low_gain_network.
+
+**Compression levels.** At ff_cold low gain compressed by less than 1 dB at +3 dBm, so the levels did not bracket the compression
+point and the bench failed. Fix: the low-gain levels run to +9 dBm (``signoff sim signoff/hulrx.toml compression``, ff_cold
+3.29 dBm).
+
+**Two time points 5e-18 s apart.** The mode_switch bench ended with two points that ten digits print as one time, and the reader
+refused the file. Fix: the deck writes 15 digits.
+
+**Switches at zero volts.** Both off switches sit at exactly 0 V from drain to source, and the kit's model then takes its drain from
+the sign of a rounding residue. The two choices differ by several percent in the off network's admittance, about 0.03 dB of gain and
+0.04 dB of S11 at ff_hot. A fit of the network from a run of the block alone landed on the other choice at some corners. Fix: the model
+bench measures the network's admittances in place, in its own run of the macro.

@@ -4,10 +4,14 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had only the specification and the plan. A second review of the
 plan added case S1, a review of the first cut added T1 and T2, and the change of the mirror that T2 led to was reviewed in the same way
 before it was built (B1 to B8). A review of the finished macro added U1 to U6, and the review of the plan for the redrawn core added V4,
-which the redrawn core answers together with U1. Each finding below gives the failing case, its severity, the fix, and the test or run
+which the redrawn core answers together with U1. The low-gain mode answers U5 and V1 to V3 and V5 of the same reviews. Its network
+departs from the plan's steered cascode, so its own plan was reviewed before it was built by a reviewer who had only the specification,
+the plan and that plan, which added L1 to L5. Each finding below gives the failing case, its severity, the fix, and the test or run
 that covers it. Where a run has been done for the record, its result is in the last column with the run that made it. "Extracted"
-figures come from ``signoff run signoff/hulrx.toml`` with lna_core, the cascode divider and the tank capacitor drawn and extracted, and
-the coils, the fast-charge switch's own bench and the drivers on their schematics.
+figures come from ``signoff run signoff/hulrx.toml`` with the drawn blocks extracted, and the coils, the fast-charge switch's own
+bench and the drivers on their schematics. The records of R1 to U6 and V4 were made before the low-gain network was added, with
+lna_core, the cascode divider and the tank capacitor drawn. The network, off, costs 0.3 to 0.5 dB of gain and up to 0.24 dB of
+noise figure in high gain, and the README and the datasheet give every figure with it in place.
 
 .. list-table::
    :header-rows: 1
@@ -245,6 +249,16 @@ the coils, the fast-charge switch's own bench and the drivers on their schematic
      - ``signoff run signoff/hulrx.toml``: 3.50 fF from the cascode nodes to out and 4.62 fF to src. mu is at least 1.013 (ff_cold) from
        0.1 to 10 GHz and 1.011 (ff_cold, 23.9 GHz) to 40 GHz. S12 is -37.6 dB at tt and -36.1 dB at ff_cold, against -45 dB at tt
        before the redraw, because src and out strips now alternate 0.88 um apart.
+   * - U5
+     - The macro compresses below the largest input a Bluetooth LE receiver must take (-10 dBm, the Bluetooth Core Specification's
+       maximum usable input level): input 1 dB compression -12.5 dBm at ss_cold, and M2 swings 2.25 V from drain to source at -10 dBm.
+     - serious
+     - A low-gain mode selected by LOW_GAIN: a switched capacitor across Ls and a switched shunt at the gate input (the low-gain
+       network), with its match, noise, compression, device voltages, settling and stability as project rows.
+     - project rows gain_step, s11_low, nf_low, p1db_low, p1db_high, vds_peak_low, mode_settle, stability_low and model_gain_low.
+     - ``signoff run signoff/hulrx.toml``, extracted: step 9.96 (ff_hot) to 11.79 dB (ss_cold); input 1 dB compression in low gain
+       -4.48 dBm at ss_hot and up to 3.29 dBm at ff_cold; at -10 dBm in low gain the largest drain-source peak is 1.62 V (M2, tt).
+       High gain reaches 1.98 V on M2 at -13.4 dBm (ff_cold), which the datasheet gives as the level above which low gain must be used.
    * - U6
      - Smaller items: S_fc's outer p+ strips on rfg in the VDD well; the least mu at the top of the 0.1 to 10 GHz sweep; the sizing
        script's Cgs from the operating point, which leaves out overlap; the capm.6 comment misquoting the rule.
@@ -256,6 +270,30 @@ the coils, the fast-charge switch's own bench and the drivers on their schematic
      - ``signoff run signoff/hulrx.toml``: least mu to 40 GHz 1.011 (ff_cold, 23.9 GHz) to 1.025 (ss_hot); at tt, ss_cold, ss_hot
        and ff_hot it lies at 40 GHz, the top of the sweep. The sizing script now gives Cgs 299 fF and Cex 0.344 pF, where it gave 152 fF
        and 0.490 pF.
+   * - V1
+     - M1 compresses on its own near -10 dBm at ss_cold, so a step taken after M1 cannot reach -5 dBm of compression in low gain.
+     - serious
+     - The step is taken in M1's signal current: Cs across Ls raises the source impedance about four times at 2.45 GHz, and the shunt
+       at the gate input takes the rest and holds the match. Nothing is switched after M1.
+     - project row p1db_low at every corner; the compression bench prints the peak drain-source voltage of M1, M2 and both switches.
+     - Hand runs with the tank replaced by 20 ohm to VDD (design notes, Low-gain mode): M1 alone loses 1 dB near -12 dBm at ss_cold
+       and ss_hot, and CASG at VDD - 0.05 V does not move that. With the network, ``signoff run signoff/hulrx.toml`` reads -4.48 dBm
+       at ss_hot and -3.58 dBm at ss_cold.
+   * - V2
+     - A steering device driven from VDD_AO against CASG moves the step with the supply, and switching gate width onto CASG kicks it.
+     - serious
+     - No device of the mode sits on CASG, the cascode node, RFG or the mirror, so a mode edge moves no bias. The network's two switches
+       are nfets at VSS, driven on and off from one inverter on VDD_AO.
+     - project rows gain_step (9 to 15 dB at every corner) and mode_settle (whole macro with its sequencer).
+     - ``signoff run signoff/hulrx.toml``: the step spans 9.96 to 11.79 dB over 1.62 to 1.98 V and -40 to 85 C, and the gain settles
+       within 1 dB in 0.086 to 0.115 us after the pin's edge, of which about 94 ns is the synchroniser.
+   * - V3
+     - A switched load at RFOUT cannot stay off, since RFOUT swings about 1 V above VDD at -10 dBm in high gain.
+     - serious
+     - Nothing of the mode is at RFOUT. The switches sit at VSS, on nodes that swing by less than 0.25 V in high gain at -10 dBm.
+     - project row p1db_high, run with the network in place and off.
+     - ``signoff run signoff/hulrx.toml``: input 1 dB compression in high gain -12.46 dBm at ss_cold (at least -13 dBm), against
+       -12.5 dBm before the network.
    * - V4
      - At the 0.44 um gate pitch the edge stress settles about 5 um in, so a four-finger reference strip with a dummy or two repeats U1.
      - serious
@@ -263,16 +301,72 @@ the coils, the fast-charge switch's own bench and the drivers on their schematic
        of the strip that holds M1.
      - as U1.
      - as U1.
+   * - V5
+     - READY can rise during a gain step: a mode applied only after READY lands the whole step after READY, and an edge in the last
+       cycles before READY lets READY rise mid-step.
+     - serious
+     - The sequencer synchronises LOW_GAIN through two flops on the same clear as EN, loads the mode with bias_en, and holds READY for
+       two cycles after any change of the mode before READY. After READY a mode edge leaves READY high.
+     - logic bench cases for a mode edge at bias_en, during the charge, at the release, on the cycle of READY, after READY, with EN low
+       and across reset; the reset test with LOW_GAIN from x; a wakeup run at ss_hot with LOW_GAIN high from the start.
+     - ``signoff sim signoff/hulrx.toml logic``: 54 cases and 3052 checks, bench_failures 0, reset_unknowns 0 over 960 power-ups.
+       doc/records/wakeup_low_gain.txt (ss_hot, LOW_GAIN high from the start).
+   * - L1
+     - The step and the low-gain noise figure rest on the MIM and on the poly resistor, whose corners are independent. With poly high
+       and MIM low the step falls, and with poly low and MIM high the noise figure rises.
+     - serious
+     - The crossings gain five corners with the MIM and poly apart. No setting of Cs, its series resistance and the shunt meets both
+       rows at both of them (design notes, Low-gain mode), so the two cases are listed.
+     - ``make crossings``.
+     - ``signoff sim design/crossings.toml sparam noise``, extracted: step 8.96 dB at ss_hot with poly high and MIM low (at least 9),
+       noise figure in low gain 10.02 dB at ss_hot with poly low and MIM high (at most 10), both listed and not mended. The crossings
+       with both passives moved together meet every row.
+   * - L2
+     - Above the resonance of Cs with Ls the source is capacitive, which gives a negative real part at the gate; only the shunt, Rg
+       and the loss of Lg keep the input passive in low gain.
+     - minor
+     - The resonance lies 14 % above the band. Both switches are on one net and one driver, so Cs is never on without the shunt.
+     - project row stability_low (least mu in low gain to 40 GHz, printed with its frequency).
+     - ``signoff run signoff/hulrx.toml``: least mu in low gain 1.011 (ff_cold, 40 GHz). Hand runs with Rg at 4 ohm and at the MIM
+       and poly crossings read at least 1.011.
+   * - L3
+     - Cs is sized for Ls of 1.3 nH; a retune of Ls to 1.7 to 2 nH would pull the resonance into the band or below it.
+     - minor
+     - design/size_lna.py gives Cs from the built Ls for a resonance 1.14 times the band, and the netlist says that Cs follows Ls.
+     - ``python3 design/size_lna.py``.
+     - 2.50 pF, 35.2 um, against the drawn 35 um.
+   * - L4
+     - The peak-voltage row is held at -10 dBm, while the mode is used up to its compression point; M2 nears 1.98 V at -3 dBm.
+     - minor
+     - The compression bench also prints the largest drain-source peak at -5 dBm in low gain, and the datasheet gives the level at
+       which low gain reaches 1.98 V.
+     - the figure vds_peak_low_5dbm_v, which gates nothing.
+     - ``signoff run signoff/hulrx.toml``: at most 1.84 V at -5 dBm (tt).
+   * - L5
+     - The shunt was said to be 240 ohm, and the MIM's bottom plate to face the quiet end; src swings with M1's current.
+     - minor
+     - The comments give 200 ohm at tt with the 38 ohm of its switch. The bottom plate is on cs_node, which sits at VSS in low gain.
+     - LVS of signoff/low_gain_network.toml.
+     - ``signoff run signoff/low_gain_network.toml``: SIGNOFF PASS.
 
 Crossings
 ---------
 
-Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with lna_core, the divider and
-the tank capacitor extracted: ``make crossings`` (``signoff sim design/crossings.toml sparam noise stability tone_gain mirror_drawn
-switch wakeup powerdown`` at the four corners of design/crossings.toml). Every row is met at every crossing, so no block needed a mend
-and no row was added.
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges, with every drawn block
+extracted: ``make crossings`` (``signoff sim design/crossings.toml sparam noise stability tone_gain mirror_drawn switch wakeup
+powerdown compression mode_switch`` at the nine corners of design/crossings.toml). Since the low-gain network rests on both the MIM and
+the poly resistor, five of the crossings move the two passives apart. The compression bench first ran with 60 ns a level and failed
+at ff with 1.98 V, -40 C, res low and cap high, where the +9 dBm level in low gain had not settled (0.050 dB between its windows); it
+now runs 80 ns a level, and that crossing is from ``signoff sim design/crossings.toml compression`` with the longer level.
 
-.. list-table::
+Three figures miss their rows at a crossing, and are listed rather than mended: the step (8.96 dB against 9 dB) and the input 1 dB
+compression in high gain (-13.06 dBm against -13 dBm) at ss, 1.62 V, 85 C with poly high and MIM low; the noise figure in low gain
+(10.02 dB against 10 dB) at ss, 1.62 V, 85 C with poly low and MIM high; and the input 1 dB compression in high gain (-13.26 dBm) at ss,
+1.62 V, 85 C with both passives low. The step and the noise figure trade against each other at the MIM and poly crossings (L1, design
+notes). The compression in high gain is M1's own (V1), with more of the source's voltage at its gate where the match is best. Every
+other row is met at every crossing.
+
+.. list-table:: High gain and the wake-up
    :header-rows: 1
 
    * - Crossing
@@ -291,9 +385,9 @@ and no row was added.
      - Release step (mV)
      - Power-down (uA)
    * - ff, 1.62 V, 85 C, res and cap low
-     - 19.64
-     - -10.7
-     - 2.57
+     - 19.11
+     - -10.6
+     - 2.74
      - 0.235
      - 0.319
      - 10.11
@@ -304,42 +398,42 @@ and no row was added.
      - 0.368
      - 0.039
      - 1.82
-     - 0.0030
+     - 0.00302
    * - ss, 1.98 V, -40 C, res and cap high
-     - 20.49
-     - -19.6
-     - 1.71
+     - 19.98
+     - -18.4
+     - 1.85
      - 0.396
      - 0.309
      - 9.52
      - 9.49
-     - 1.018
+     - 1.017
      - 1.016
      - 229
      - 0.368
      - 0.005
-     - 0.15
+     - 0.16
      - 0.00011
    * - ss, 1.62 V, 85 C, res and cap low
-     - 20.25
-     - -11.9
-     - 2.52
+     - 19.66
+     - -11.7
+     - 2.73
      - 0.136
      - 0.439
      - 9.91
      - 9.89
-     - 1.019
+     - 1.018
      - 1.017
      - 600
      - 0.368
-     - 0.018
+     - 0.017
      - 1.01
-     - 0.0011
+     - 0.00108
    * - ff, 1.98 V, -40 C, res and cap high
-     - 20.80
-     - -19.0
-     - 1.53
-     - 0.544
+     - 20.34
+     - -17.9
+     - 1.64
+     - 0.543
      - 0.136
      - 9.83
      - 9.83
@@ -347,12 +441,202 @@ and no row was added.
      - 1.016
      - 125
      - 0.368
-     - 0.001
+     - 0.002
      - 0.01
      - 0.00011
+   * - ss, 1.62 V, 85 C, res low, cap high
+     - 19.05
+     - -15.0
+     - 2.97
+     - 0.136
+     - 0.439
+     - 9.91
+     - 9.89
+     - 1.019
+     - 1.018
+     - 600
+     - 0.368
+     - 0.016
+     - 0.88
+     - 0.00108
+   * - ss, 1.62 V, 85 C, res high, cap low
+     - 19.38
+     - -12.4
+     - 2.85
+     - 0.141
+     - 0.433
+     - 9.91
+     - 9.89
+     - 1.026
+     - 1.024
+     - 600
+     - 0.368
+     - 0.019
+     - 1.11
+     - 0.00108
+   * - ff, 1.98 V, 85 C, res high, cap low
+     - 19.43
+     - -11.7
+     - 2.62
+     - 0.504
+     - 0.059
+     - 10.38
+     - 10.38
+     - 1.026
+     - 1.024
+     - 157
+     - 0.368
+     - 0.022
+     - 1.12
+     - 0.00335
+   * - ff, 1.98 V, 85 C, res low, cap high
+     - 18.95
+     - -14.8
+     - 2.74
+     - 0.500
+     - 0.063
+     - 10.37
+     - 10.38
+     - 1.019
+     - 1.018
+     - 157
+     - 0.368
+     - 0.018
+     - 0.89
+     - 0.00335
+   * - ff, 1.98 V, -40 C, res low, cap high
+     - 20.60
+     - -17.3
+     - 1.57
+     - 0.540
+     - 0.140
+     - 9.83
+     - 9.83
+     - 1.012
+     - 1.012
+     - 125
+     - 0.368
+     - 0.001
+     - 0.02
+     - 0.00011
 
-The tone gain of the tone_gain bench lies within 0.030 dB of .ac at every crossing. The least margins are M1's headroom with slow
-transistors at 1.62 V and 85 C with low passives (0.136 V against 0.1 V) and the release step at ff and 1.62 V (1.82 mV against 3 mV).
+.. list-table:: Low gain
+   :header-rows: 1
+
+   * - Crossing
+     - Step (dB)
+     - S11 low (dB)
+     - NF low (dB)
+     - P1dB high (dBm)
+     - P1dB low (dBm)
+     - Peak Vds at -10 dBm, low (V)
+     - Peak Vds at -5 dBm, low (V)
+     - High gain reaches 1.98 V (dBm)
+     - Mode settling (us)
+     - mu low to 40 GHz
+   * - ff, 1.62 V, 85 C, res and cap low
+     - 9.58
+     - -13.3
+     - 8.42
+     - -10.54
+     - -0.92
+     - 1.47
+     - 1.65
+     - -8.0
+     - 0.114
+     - 1.0172
+   * - ss, 1.98 V, -40 C, res and cap high
+     - 12.41
+     - -15.0
+     - 8.17
+     - -9.11
+     - 1.95
+     - 1.67
+     - 1.82
+     - -13.9
+     - 0.114
+     - 1.0162
+   * - ss, 1.62 V, 85 C, res and cap low
+     - 9.85
+     - -13.3
+     - 8.46
+     - -13.26
+     - -3.64
+     - 1.57
+     - 1.73
+     - -9.3
+     - 0.114
+     - 1.0170
+   * - ff, 1.98 V, -40 C, res and cap high
+     - 13.11
+     - -14.8
+     - 8.13
+     - -9.90
+     - 4.05
+     - 1.54
+     - 1.69
+     - -12.4
+     - 0.114
+     - 1.0163
+   * - ss, 1.62 V, 85 C, res low, cap high
+     - 11.08
+     - -14.5
+     - 10.02
+     - -12.20
+     - -3.70
+     - 1.52
+     - 1.65
+     - -8.4
+     - 0.114
+     - 1.0176
+   * - ss, 1.62 V, 85 C, res high, cap low
+     - 8.96
+     - -16.0
+     - 7.86
+     - -13.06
+     - -4.37
+     - 1.58
+     - 1.75
+     - -8.8
+     - 0.114
+     - 1.0237
+   * - ff, 1.98 V, 85 C, res high, cap low
+     - 9.04
+     - -15.9
+     - 7.65
+     - -9.16
+     - 1.41
+     - 1.60
+     - 1.81
+     - -10.9
+     - 0.113
+     - 1.0237
+   * - ff, 1.98 V, 85 C, res low, cap high
+     - 11.50
+     - -13.9
+     - 10.00
+     - -7.97
+     - 3.53
+     - 1.52
+     - 1.67
+     - -10.4
+     - 0.113
+     - 1.0176
+   * - ff, 1.98 V, -40 C, res low, cap high
+     - 14.22
+     - -12.0
+     - 8.93
+     - -9.95
+     - 5.09
+     - 1.52
+     - 1.66
+     - -12.8
+     - 0.114
+     - 1.0117
+
+The tone gain of the tone_gain bench lies within 0.047 dB of .ac at every crossing, and the compression bench's step within 0.031 dB
+of the .ac step. The least margins elsewhere are M1's headroom with slow transistors at 1.62 V and 85 C with low passives (0.136 V
+against 0.1 V) and the release step at ff and 1.62 V (1.82 mV against 3 mV).
 
 Stability
 ---------

@@ -18,12 +18,13 @@ sys.path.insert(0, str(ROOT))
 
 from hulrx import constants, measure, read_wrdata, two_tone  # noqa: E402
 from hulrx.errors import MeasurementError  # noqa: E402
-from hulrx.post import iip3_levels  # noqa: E402
+from hulrx.post import compression_levels, iip3_levels  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_hot")
 SWEEP_FOLDER = Path("build/plots")
 TWO_TONE_FOLDER = Path("build/iip3")
-SWEEP_COMMAND = ["signoff", "sim", "signoff/hulrx.toml", "sparam", "noise", "--corner", ",".join(CORNERS), "--samples", "0"]
+SWEEP_COMMAND = ["signoff", "sim", "signoff/hulrx.toml", "sparam", "noise", "compression", "--corner", ",".join(CORNERS),
+                 "--samples", "0"]
 TWO_TONE_COMMAND = "make iip3: signoff sim signoff/hulrx.toml iip3 --corner tt --schematic"
 PLOT_BAND = (2.0e9, 3.0e9)
 FIGURE_SIZE = (6.4, 4.2)
@@ -63,12 +64,15 @@ def gain_and_match(folder, command, picture):
     runs = [run_folder(folder, "sparam", corner) for corner in CORNERS]
     kind = one_netlist(runs)
     figure, (gain_axis, match_axis) = plt.subplots(2, 1, sharex=True, figsize=(FIGURE_SIZE[0], 5.2))
-    for corner, run in zip(CORNERS, runs):
-        table = read_wrdata(run / constants.SPARAM_FILE, required=[constants.PLANE, constants.RFOUT])
-        inside = (table.scale >= PLOT_BAND[0]) & (table.scale <= PLOT_BAND[1])
-        frequency = table.scale[inside] / 1e9
-        gain_axis.plot(frequency, measure.gain_db(table[constants.RFOUT][inside], constants.AC_EMF), label=corner)
-        match_axis.plot(frequency, measure.reflection_db(table[constants.PLANE][inside], constants.AC_EMF), label=corner)
+    for index, (corner, run) in enumerate(zip(CORNERS, runs)):
+        for name, style, mode in ((constants.SPARAM_FILE, "-", "high"), (constants.SPARAM_LOW_FILE, "--", "low")):
+            table = read_wrdata(run / name, required=[constants.PLANE, constants.RFOUT])
+            inside = (table.scale >= PLOT_BAND[0]) & (table.scale <= PLOT_BAND[1])
+            frequency = table.scale[inside] / 1e9
+            gain = measure.gain_db(table[constants.RFOUT][inside], constants.AC_EMF)
+            match = measure.reflection_db(table[constants.PLANE][inside], constants.AC_EMF)
+            gain_axis.plot(frequency, gain, style, color=f"C{index}", label=f"{corner}, {mode}")
+            match_axis.plot(frequency, match, style, color=f"C{index}")
 
     gain_axis.axhline(11.0, color="k", linestyle="--", linewidth=0.8, label="limit")
     match_axis.axhline(-8.0, color="k", linestyle="--", linewidth=0.8)
@@ -79,8 +83,9 @@ def gain_and_match(folder, command, picture):
     match_axis.set_ylabel("S11 (dB)")
     match_axis.set_xlabel("Frequency (GHz)")
     match_axis.set_xlim(PLOT_BAND[0] / 1e9, PLOT_BAND[1] / 1e9)
-    gain_axis.legend(fontsize=8, loc="lower center", ncol=4)
-    figure.suptitle(f"Gain into the mixer quad and S11, {kind} drawn blocks\n{command}", fontsize=8)
+    gain_axis.legend(fontsize=7, loc="lower center", ncol=4)
+    figure.suptitle(f"Gain into the mixer quad and S11, high gain solid, low gain dashed, {kind} drawn blocks\n{command}",
+                    fontsize=8)
     figure.tight_layout()
     figure.savefig(picture, dpi=DPI)
     plt.close(figure)
@@ -90,17 +95,43 @@ def noise_figure(folder, command, picture):
     runs = [run_folder(folder, "noise", corner) for corner in CORNERS]
     kind = one_netlist(runs)
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
-    for corner, run in zip(CORNERS, runs):
-        table = read_wrdata(run / constants.NOISE_FILE, required=[constants.INOISE])
-        axis.plot(table.scale / 1e9, measure.noise_figure_db(table[constants.INOISE]), marker=".", label=corner)
+    for index, (corner, run) in enumerate(zip(CORNERS, runs)):
+        for name, style, mode in ((constants.NOISE_FILE, ".-", "high"), (constants.NOISE_LOW_FILE, ".--", "low")):
+            table = read_wrdata(run / name, required=[constants.INOISE])
+            axis.plot(table.scale / 1e9, measure.noise_figure_db(table[constants.INOISE]), style, color=f"C{index}",
+                      label=f"{corner}, {mode}")
 
-    axis.axhline(4.5, color="k", linestyle="--", linewidth=0.8, label="limit")
-    axis.set_ylim(0.0, 5.0)
+    axis.axhline(4.5, color="k", linestyle=":", linewidth=0.8, label="limits")
+    axis.axhline(10.0, color="k", linestyle=":", linewidth=0.8)
+    axis.set_ylim(0.0, 11.0)
     axis.grid(True, linewidth=0.4)
     axis.set_xlabel("Frequency (GHz)")
     axis.set_ylabel("Noise figure (dB)")
-    axis.legend(fontsize=8, loc="lower right")
-    axis.set_title(f"Noise figure, source at 290 K, {kind} drawn blocks\n{command}", fontsize=8)
+    axis.legend(fontsize=7, loc="center right", ncol=2)
+    axis.set_title(f"Noise figure, source at 290 K, high and low gain, {kind} drawn blocks\n{command}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=DPI)
+    plt.close(figure)
+
+
+def compression_plot(folder, command, picture):
+    runs = [run_folder(folder, "compression", corner) for corner in CORNERS]
+    kind = one_netlist(runs)
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for index, (corner, run) in enumerate(zip(CORNERS, runs)):
+        for mode, style in (("high", "o-"), ("low", "s--")):
+            levels = compression_levels(run, mode)
+            power = [level.available_dbm for level in levels]
+            gain = [level.gain_db for level in levels]
+            axis.plot(power, gain, style, color=f"C{index}", markersize=4, label=f"{corner}, {mode}")
+
+    axis.axvline(-13.0, color="k", linestyle=":", linewidth=0.8, label="least P1dB, -13 and -5 dBm")
+    axis.axvline(-5.0, color="k", linestyle=":", linewidth=0.8)
+    axis.grid(True, linewidth=0.4)
+    axis.set_xlabel("Available power of the tone at 2.45 GHz (dBm)")
+    axis.set_ylabel("Gain over Vs/2 (dB)")
+    axis.legend(fontsize=7, loc="center left", ncol=2)
+    axis.set_title(f"Single-tone gain against input level, {kind} drawn blocks\n{command}", fontsize=8)
     figure.tight_layout()
     figure.savefig(picture, dpi=DPI)
     plt.close(figure)
@@ -144,7 +175,7 @@ def intercept_plot(folder, command, picture):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plot_datasheet.py", description="Draws the datasheet's plots into doc/.")
-    parser.add_argument("--sweeps", type=Path, help="a finished run of sparam and noise at tt, ss_hot and ff_hot")
+    parser.add_argument("--sweeps", type=Path, help="a finished run of sparam, noise and compression at tt, ss_hot and ff_hot")
     parser.add_argument("--two-tone", type=Path, default=ROOT / TWO_TONE_FOLDER, help="the folder of make iip3")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
@@ -165,10 +196,11 @@ def main(argv=None):
     try:
         gain_and_match(sweeps, sweep_command, out / "gain_s11.png")
         noise_figure(sweeps, sweep_command, out / "noise_figure.png")
+        compression_plot(sweeps, sweep_command, out / "compression.png")
         intercept_plot(arguments.two_tone, TWO_TONE_COMMAND, out / "two_tone.png")
     except MeasurementError as error:
         sys.exit(f"plot_datasheet.py: {error}")
-    print(f"plot_datasheet.py: wrote gain_s11.png, noise_figure.png and two_tone.png in {out}")
+    print(f"plot_datasheet.py: wrote gain_s11.png, noise_figure.png, compression.png and two_tone.png in {out}")
 
 
 if __name__ == "__main__":
