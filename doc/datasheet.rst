@@ -175,8 +175,8 @@ asynchronously, so power-down needs no clock, and an EN pulse that ends during t
      - from the count, not simulated
 
 The least CHARGE that meets every row at every corner is 4, the floor of the count. At CHARGE = 4 the wakeup bench with the drawn
-blocks extracted reads READY at 0.243 us at every corner, a gain error of 0.005 to 0.019 dB from READY on, a gate move of 0.15 to
-0.95 mV from the release to READY, and a settled gain of 19.21 dB (ss_hot) to 22.06 dB (tt). The ranges of EN to READY in the table are the whole
+blocks extracted reads READY at 0.243 us at every corner, a gain error of 0.006 to 0.019 dB from READY on, a gate move of 0.14 to
+0.95 mV from the release to READY, and a settled gain of 18.69 dB (ss_hot) to 21.56 dB (tt). The ranges of EN to READY in the table are the whole
 phase range of EN against the clock. A larger count buys nothing at these corners, and is kept for a slower reference.
 
 The reference may come on at any time from EN rising to 100 ns later. A reference that is already at full current when bias_en asserts

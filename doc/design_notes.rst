@@ -305,7 +305,8 @@ net was named low_gain, so xdut.xcore.rfg became xdut.xcore_rfg. Fix: the block 
 
 **Compression levels.** At ff_cold low gain compressed by less than 1 dB at +3 dBm, so the levels did not bracket the compression
 point and the bench failed. Fix: the low-gain levels run to +9 dBm (``signoff sim signoff/hulrx.toml compression``, ff_cold
-3.29 dBm).
+3.29 dBm). At +9 dBm the crossing at ff, -40 C with poly low and MIM high then failed as not settled, 0.050 dB between its two
+windows, because the cascode gate moves for some 30 ns under a strong tone. Fix: 80 ns a level, 40 ns of it to settle.
 
 **Two time points 5e-18 s apart.** The mode_switch bench ended with two points that ten digits print as one time, and the reader
 refused the file. Fix: the deck writes 15 digits.

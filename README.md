@@ -4,7 +4,9 @@ Hulrx is a 2.45 GHz low-noise amplifier hard macro on SKY130 for the receiver of
 cascode of two nfet_01v8 devices is inductively degenerated, and a MIM capacitor (cap_mim_m3_1) between gate and source of the input
 device lets a device sized for a 4 mA budget reach both the 50 ohm match and near-minimum noise figure (power-constrained simultaneous
 noise and input matching). A current mirror biases the input device through a res_high_po filter resistor, which a fast-charge switch
-bypasses during wake-up. A SystemVerilog sequencer on an always-on supply runs the wake-up and asserts READY.
+bypasses during wake-up. A SystemVerilog sequencer on an always-on supply runs the wake-up and asserts READY. For strong signals the
+radio selects a low-gain mode through LOW_GAIN, which switches a capacitor across Ls and a shunt resistor onto the gate input, so that
+M1 itself carries about 11 dB less signal.
 
 ```
   off-chip                 macro (VDD, VSS)
@@ -15,51 +17,76 @@ bypasses during wake-up. A SystemVerilog sequencer on an always-on supply runs t
                           IREF ------ M3 (diode)       Cex    CASG -- S_div, R1, R2, Ccas, S_cc
                                       |                |
                                      S_cut   S_gc      Ls (Q 8) -- VSS
- CLK EN RST_N CHARGE[3:0] --> sequencer (VDD_AO) --> drivers --> bias_en, fast_charge --> READY
+                                                       ||
+              low-gain network: Rsh + S_sh from the gate input, Cs + S_cs across Ls, both on low_gain
+ CLK EN RST_N LOW_GAIN CHARGE[3:0] --> sequencer (VDD_AO) --> drivers --> bias_en, fast_charge, low_gain --> READY
 ```
 
 ## Results
 
-The extracted figures are from `signoff run signoff/hulrx.toml`, where lna_core, the cascode-gate divider and the tank capacitor are
-drawn (layout/), extracted with their wiring capacitance and simulated inside the macro, and the coils are lumped models. The
-schematic figures beside them are from `signoff sim signoff/hulrx.toml BENCH --schematic`, with every block on its schematic. Each
-figure is the worst over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, at the corner named. Gain is |V(RFOUT)| over the
-source's available voltage, into the mixer quad. Cex, Lg, Ls and Ctune are set on the extracted blocks, so the schematic figures are
-those of a match and a tank that are not centred: without the drawn wiring at the gate the schematic's S11 reads -7.98 dB at ff_cold.
+The extracted figures are from `signoff run signoff/hulrx.toml`, where lna_core, the cascode-gate divider, the tank capacitor and the
+low-gain network are drawn (layout/), extracted with their wiring capacitance and simulated inside the macro, and the coils are lumped
+models. The schematic figures beside them are from `signoff sim signoff/hulrx.toml BENCH --schematic`, with every block on its
+schematic. Each figure is the worst over the corners tt, ss_cold, ss_hot, ff_cold and ff_hot, at the corner named. Gain is |V(RFOUT)|
+over the source's available voltage, into the mixer quad. Cex, Lg, Ls and Ctune are set on the extracted blocks, so the schematic
+figures are those of a match and a tank that are not centred: without the drawn wiring at the gate the schematic's S11 reads -8.32 dB
+at ff_cold, and its high-gain compression -13.11 dBm at ss_cold.
 
 | Figure | Extracted | Schematic | Limit |
 |---|---|---|---|
-| Voltage gain at 2.45 GHz | 19.2 dB (ss_hot), 22.1 dB at tt | 20.3 dB (ff_hot), 22.9 dB at tt | at least 11 dB |
-| Gain over 20 mismatch samples, tt | 21.9 to 22.1 dB | 22.7 to 23.0 dB | at least 11 dB |
-| Noise figure, 2.40 to 2.48 GHz | 2.86 dB (ss_hot), 2.09 dB at tt | 2.42 dB (ss_hot), 1.79 dB at tt | at most 4.5 dB |
-| Noise figure over 20 mismatch samples, ss_hot | at most 2.91 dB | at most 2.48 dB | at most 4.5 dB |
-| S11, 2.40 to 2.48 GHz | -11.0 dB (ff_cold) | -7.98 dB (ff_cold) | at most -8 dB (stretch -10 dB) |
+| Voltage gain at 2.45 GHz | 18.7 dB (ss_hot), 21.6 dB at tt | 20.0 dB (ff_hot), 22.6 dB at tt | at least 11 dB |
+| Gain over 20 mismatch samples, tt | 21.5 to 21.6 dB | 22.4 to 22.7 dB | at least 11 dB |
+| Noise figure, 2.40 to 2.48 GHz | 3.10 dB (ss_hot), 2.25 dB at tt | 2.55 dB (ss_hot), 1.86 dB at tt | at most 4.5 dB |
+| Noise figure over 20 mismatch samples, ss_hot | at most 3.13 dB | at most 2.61 dB | at most 4.5 dB |
+| S11, 2.40 to 2.48 GHz | -10.9 dB (ff_cold) | -8.32 dB (ff_cold) | at most -8 dB (stretch -10 dB) |
 | Wake-up, EN to READY | 0.368 us | 0.368 us | at most 1 us |
-| Gain error from READY on, 20 ns windows | 0.021 dB (ff_hot) | 0.015 dB (ff_hot) | at most 1 dB |
-| Settled gain of the whole macro on a -40 dBm tone | 19.2 dB (ss_hot), 22.1 dB at tt | 20.3 dB (ff_hot), 22.9 dB at tt | at least 11 dB |
+| Gain error from READY on, 20 ns windows | 0.021 dB (ff_hot) | 0.016 dB (ff_hot) | at most 1 dB |
+| Settled gain of the whole macro on a -40 dBm tone | 18.7 dB (ss_hot), 21.6 dB at tt | 20.0 dB (ff_hot), 22.6 dB at tt | at least 11 dB |
 | Active power, tt | 7.80 mW | 7.80 mW | at most 10 mW |
 | Power-down current of VDD, ff_hot | 0.0034 uA | 0.0038 uA | at most 1 uA |
-| Least Edwards-Sinsky mu, 0.1 to 10 GHz | 1.013 (ff_cold, at 10 GHz) | 1.014 (ff_cold, at 10 GHz) | at least 1 |
-| Least Edwards-Sinsky mu, 0.1 to 40 GHz (project row stability_wide) | 1.011 (ff_cold, at 23.9 GHz) | 1.012 (ff_cold, at 40 GHz) | at least 1 |
-| Mirror ratio with every finger at its drawn edge distances (project rows mirror_ratio_drawn and its mismatch row) | 9.56 (ss_cold) to 10.38 (ff_hot); 9.24 to 10.07 over 20 samples at tt | | 9 to 11 |
-| S12 at 2.45 GHz | -36.1 dB (ff_cold), -37.6 dB at tt | -42.3 dB (ff_hot), -45.3 dB at tt | |
-| IIP3, two tones at 2.445 and 2.455 GHz, tt | -1.44 dBm | -2.43 dBm | at least -12 dBm (stretch) |
-| Model gain less the transistors' gain at 2.45 GHz | 0.033 dB (ss_cold) | 0.031 dB (ss_cold) | at most 0.5 dB |
+| Least Edwards-Sinsky mu, 0.1 to 10 GHz | 1.012 (ff_cold, at 10 GHz) | 1.014 (ff_cold, at 10 GHz) | at least 1 |
+| Least Edwards-Sinsky mu, 0.1 to 40 GHz (project row stability_wide) | 1.011 (ff_cold, at 12.9 GHz) | 1.012 (ff_cold, at 40 GHz) | at least 1 |
+| Mirror ratio with every finger at its drawn edge distances (project rows mirror_ratio_drawn and its mismatch row) | 9.56 (ss_cold) to 10.38 (ff_hot); 9.25 to 10.07 over 20 samples at tt | | 9 to 11 |
+| S12 at 2.45 GHz | -36.0 dB (ff_cold), -37.5 dB at tt | -42.2 dB (ff_hot), -45.1 dB at tt | |
+| IIP3, two tones at 2.445 and 2.455 GHz, tt | -1.55 dBm | -2.60 dBm | at least -12 dBm (stretch) |
+| Model gain less the transistors' gain at 2.45 GHz | 0.036 dB (ss_hot) | 0.033 dB (ss_hot) | at most 0.5 dB |
+
+The low-gain mode has rows of the project's own, from the same runs.
+
+| Figure | Extracted | Schematic | Limit |
+|---|---|---|---|
+| Gain step, high less low, 2.45 GHz (project row gain_step) | 9.96 dB (ff_hot) to 11.79 dB (ss_cold) | 10.63 dB (ff_hot) to 12.70 dB (ss_cold) | 9 to 15 dB |
+| Gain in low gain | 8.06 dB (ss_cold), 10.70 dB at tt | 8.71 dB (ss_cold), 10.82 dB at tt | |
+| S11 in low gain (s11_low) | -11.3 dB (ff_cold) | -9.20 dB (ff_cold) | at most -8 dB |
+| Noise figure in low gain (nf_low) | 9.38 dB (ss_hot) | 9.29 dB (ss_hot) | at most 10 dB |
+| Input 1 dB compression, low gain (p1db_low) | -4.48 dBm (ss_hot), 0.42 dBm at tt | -4.27 dBm (ss_hot) | at least -5 dBm |
+| Input 1 dB compression, high gain (p1db_high) | -12.46 dBm (ss_cold), -9.86 dBm at tt | -13.11 dBm (ss_cold) | at least -13 dBm |
+| Largest peak drain-source voltage at a -10 dBm tone, low gain (vds_peak_low) | 1.62 V (tt) | 1.63 V (tt) | at most 1.98 V |
+| Input level at which high gain reaches 1.98 V on M2 | -13.4 dBm (ff_cold) | -14.5 dBm (tt) | |
+| Gain settled within 1 dB after a LOW_GAIN edge, whole macro (mode_settle) | 0.115 us (tt) | | at most 0.2 us |
+| Least mu in low gain, 0.1 to 40 GHz (stability_low) | 1.011 (ff_cold) | 1.012 (ff_cold) | at least 1 |
+| Model gain less the transistors' in low gain (model_gain_low) | 0.071 dB (ss_cold) | 0.074 dB (ss_cold) | at most 0.5 dB |
+| Compression bench's step less the .ac step (compression_step) | 0.029 dB (ss_hot) | 0.030 dB (ss_hot) | within 0.2 dB |
+
+The low-gain rows are met at the five corners. At the crossings outside CI, where the MIM and poly corners move apart, the step reads
+8.96 dB and the low-gain noise figure 10.02 dB at ss and 85 C, and the high-gain compression -13.26 dBm with both passives low; these
+are listed in doc/design_review.rst and not mended.
 
 Each drawn block passes its own sign-off (SIGNOFF PASS): no DRC error in the kit's KLayout deck or in Magic's full rules, an LVS
 match, and one row on that block alone with the rest of the macro on its schematic.
 
 | Configuration | Block | Size | Extracted wiring | Row |
 |---|---|---|---|---|
-| `signoff run signoff/lna_core.toml` | M1, M2, Cex, Cb, the mirror, Rf and the switches | 86.0 x 58.6 um | 278 fF | noise figure 2.86 dB at ss_hot (at most 4.5 dB) |
+| `signoff run signoff/lna_core.toml` | M1, M2, Cex, Cb, the mirror, Rf and the switches | 86.0 x 58.6 um | 278 fF | noise figure 3.02 dB at ss_hot (at most 4.5 dB) |
 | `signoff run signoff/cascode_bias.toml` | S_div, R1, R2, Ccas | 38.0 x 70.8 um | 42.5 fF | Vds - Vdsat of M1 0.141 V at ss_hot (at least 0.1 V) |
-| `signoff run signoff/tank_capacitor.toml` | Ctune and its damping resistor | 35.5 x 41.8 um | 54.0 fF | gain 20.3 dB at ss_hot (at least 11 dB) |
+| `signoff run signoff/tank_capacitor.toml` | Ctune and its damping resistor | 35.5 x 41.8 um | 54.0 fF | gain 19.9 dB at ss_hot (at least 11 dB) |
+| `signoff run signoff/low_gain_network.toml` | Cs and Rsh with their switches | 42.7 x 47.0 um | 169 fF | gain step 11.05 dB at ss_hot (9 to 15 dB) |
 
 In lna_core the input device, its cascode and the mirror share one diffusion strip of 116 gates, with the cascode node of each pair
 a diffusion without metal and the mirror in the middle, so that M3 sees the same diffusion-edge stress as M1. The extracted
 capacitance from the cascode nodes to out is 3.5 fF and to src 4.6 fF (model bench, `signoff run signoff/hulrx.toml`). With the
-model, the sequencer's bench and flow and IIP3 in place, `signoff run signoff/hulrx.toml` ends SIGNOFF PASS, with its three planted
-faults caught. doc/datasheet.rst gives every figure with its minimum, typical and maximum over the corners, the wake-up timing
+model, the sequencer's bench and flow, IIP3 and the low-gain mode in place, `signoff run signoff/hulrx.toml` ends SIGNOFF PASS with
+39 of 39 rows met and its four planted faults caught. doc/datasheet.rst gives every figure with its minimum, typical and maximum over the corners, the wake-up timing
 against CHARGE, mismatch, the model's agreement and the ratings, and doc/design_review.rst the review's findings with the runs that
 cover them.
 
@@ -83,6 +110,7 @@ the same bench simulates the extracted blocks, and its row is a stretch row that
 ![lna_core as drawn](doc/lna_core_layout.png)
 
 ![cascode_bias as drawn](doc/cascode_bias_layout.png) ![tank_capacitor as drawn](doc/tank_capacitor_layout.png)
+![low_gain_network as drawn](doc/low_gain_network_layout.png)
 
 ## Operation
 
@@ -93,6 +121,13 @@ and asserts READY one cycle after the release. EN low clears everything at once,
 The least count that meets every row at every corner is 4, with READY 0.243 us after EN in the wakeup bench with the drawn blocks extracted.
 A reference left on while EN is low flows through Rf and the gate clamp and drives the IREF pin to the reference's compliance, so the
 power-down figure holds only with IREF off.
+
+LOW_GAIN (on VDD_AO) selects the low-gain mode. The sequencer passes it through two flops on the same clear as EN and applies it
+together with bias_en at wake, so a strong-signal packet can wake straight into low gain. While awake the mode follows the pin three
+clock edges after it is sampled, and the gain settles within about 0.12 us of the pin's edge. A mode change before READY holds READY
+low for two more cycles, and a change after READY leaves READY high. EN low or reset puts the macro in high gain with both switches of
+the network open. Above about -13 dBm at the input, high gain drives M2 past 1.98 V from drain to source, so the radio must select
+low gain there.
 
 ## Building and testing
 
@@ -110,24 +145,24 @@ The project needs these tools, which `.ci/run` checks for:
 | Command | Does |
 |---|---|
 | `make` | builds the sequencer model and the layouts of the drawn blocks, and runs `signoff run` on every configuration in signoff/ |
-| `make layout` | runs every script in layout/ and writes build/layout/lna_core.gds, cascode_bias.gds and tank_capacitor.gds |
+| `make layout` | runs every script in layout/ and writes build/layout/lna_core.gds, cascode_bias.gds, tank_capacitor.gds and low_gain_network.gds |
 | `make test` | runs the pytest cases of the measurement package |
 | `make logic` | runs the sequencer's self-checking bench and its reset test in Icarus |
 | `make flow` | runs the sequencer through the OpenROAD flow in build/flow and prints its slack, violations, power and area |
-| `make plot` | redraws doc/lna_core_layout.png, doc/cascode_bias_layout.png and doc/tank_capacitor_layout.png from the layouts |
+| `make plot` | redraws doc/lna_core_layout.png, cascode_bias_layout.png, tank_capacitor_layout.png and low_gain_network_layout.png from the layouts |
 | `make iip3` | runs the two-tone bench on the schematic at tt and writes doc/records/iip3.txt, outside CI (3 min) |
-| `make plots` | runs sparam and noise at tt, ss_hot and ff_hot and draws doc/gain_s11.png, doc/noise_figure.png and doc/two_tone.png from them and from the run of `make iip3`, outside CI |
+| `make plots` | runs sparam, noise and compression at tt, ss_hot and ff_hot and draws doc/gain_s11.png, doc/noise_figure.png, doc/compression.png and doc/two_tone.png from them and from the run of `make iip3`, outside CI (15 min) |
 | `make wake-events` | wakes the model 1000 times at each process corner across temperature and supply and writes doc/wake_events.rst, outside CI |
-| `make crossings` | runs each block's shortest bench at the crossings of the ranges (design/crossings.toml), outside CI |
+| `make crossings` | runs each block's shortest bench at the nine crossings of the ranges and of the MIM and poly corners (design/crossings.toml), outside CI (about 30 min) |
 | `python3 design/size_lna.py` | prints the sizes from the equations of the inductively degenerated cascode, with the kit's device at each corner, outside CI |
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
-| circuits/ | one subcircuit a file (lna_core, fast_charge_switch, cascode_bias, tank_capacitor, tank, coil) and the assemblies hulrx_analog and hulrx |
-| benches/ | ngspice decks (sparam, noise, stability, tone_gain, wakeup, powerdown, switch, iip3) and their fixtures (source, mixer quad, awake control levels) |
-| layout/ | the klayout.db scripts of the drawn blocks (lna_core.py, cascode_bias.py, tank_capacitor.py) and plot_layout.py, which draws their pictures |
+| circuits/ | one subcircuit a file (lna_core, fast_charge_switch, cascode_bias, tank_capacitor, low_gain_network, tank, coil) and the assemblies hulrx_analog and hulrx |
+| benches/ | ngspice decks (sparam, noise, stability, tone_gain, compression, wakeup, mode_switch, powerdown, switch, iip3) and their fixtures (source, mixer quad, awake control levels) |
+| layout/ | the klayout.db scripts of the drawn blocks (lna_core.py, cascode_bias.py, tank_capacitor.py, low_gain_network.py) and plot_layout.py, which draws their pictures |
 | rtl/ | the sequencer |
 | tb/ | the sequencer's self-checking testbench, its reset test and the script that runs both |
 | flow/ | the flow's design configuration and constraints, the one-corner timing sessions and the script that runs them |
