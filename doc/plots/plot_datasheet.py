@@ -91,6 +91,17 @@ def gain_and_match(folder, command, picture):
     plt.close(figure)
 
 
+def finish(figure, axis, labels, legend, title, picture):
+    axis.grid(True, linewidth=0.4)
+    axis.set_xlabel(labels[0])
+    axis.set_ylabel(labels[1])
+    axis.legend(fontsize=7, loc=legend, ncol=2)
+    axis.set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture, dpi=DPI)
+    plt.close(figure)
+
+
 def noise_figure(folder, command, picture):
     runs = [run_folder(folder, "noise", corner) for corner in CORNERS]
     kind = one_netlist(runs)
@@ -104,14 +115,8 @@ def noise_figure(folder, command, picture):
     axis.axhline(4.5, color="k", linestyle=":", linewidth=0.8, label="limits")
     axis.axhline(10.0, color="k", linestyle=":", linewidth=0.8)
     axis.set_ylim(0.0, 11.0)
-    axis.grid(True, linewidth=0.4)
-    axis.set_xlabel("Frequency (GHz)")
-    axis.set_ylabel("Noise figure (dB)")
-    axis.legend(fontsize=7, loc="center right", ncol=2)
-    axis.set_title(f"Noise figure, source at 290 K, high and low gain, {kind} drawn blocks\n{command}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(picture, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axis, ("Frequency (GHz)", "Noise figure (dB)"), "center right",
+           f"Noise figure, source at 290 K, high and low gain, {kind} drawn blocks\n{command}", picture)
 
 
 def compression_plot(folder, command, picture):
@@ -127,14 +132,8 @@ def compression_plot(folder, command, picture):
 
     axis.axvline(-13.0, color="k", linestyle=":", linewidth=0.8, label="least P1dB, -13 and -5 dBm")
     axis.axvline(-5.0, color="k", linestyle=":", linewidth=0.8)
-    axis.grid(True, linewidth=0.4)
-    axis.set_xlabel("Available power of the tone at 2.45 GHz (dBm)")
-    axis.set_ylabel("Gain over Vs/2 (dB)")
-    axis.legend(fontsize=7, loc="center left", ncol=2)
-    axis.set_title(f"Single-tone gain against input level, {kind} drawn blocks\n{command}", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(picture, dpi=DPI)
-    plt.close(figure)
+    finish(figure, axis, ("Available power of the tone at 2.45 GHz (dBm)", "Gain over Vs/2 (dB)"), "center left",
+           f"Single-tone gain against input level, {kind} drawn blocks\n{command}", picture)
 
 
 def intercept_plot(folder, command, picture):
