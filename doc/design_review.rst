@@ -59,7 +59,10 @@ noise figure in high gain, and the README and the datasheet give every figure wi
      - serious
      - Stability moves to the second issue and IIP3 to the third. No planted fault is aimed at wakeup.
      - ``.ci/run`` prints the time of each step.
-     - ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with three drawn blocks and the model, mirror_drawn, logic, flow and iip3 benches in: install 5 s, build (sequencer and layouts) 1 s, tests 31 s, ``signoff run signoff/hulrx.toml`` 559 s, ``signoff run`` of lna_core, cascode_bias and tank_capacitor 7, 4 and 3 s, 610 s in all. One wakeup run takes 6.2 to 7.6 min a corner on one core at the 5 ps step of T1, the flow about 1 min and the iip3 bench about 3 min.
+     - ``.ci/run`` on a clean clone with an empty HOME, 8 cores, with three drawn blocks and the model, mirror_drawn, logic, flow and iip3 benches in: install 5 s, build (sequencer and layouts) 1 s, tests 31 s, ``signoff run signoff/hulrx.toml`` 559 s, ``signoff run`` of lna_core, cascode_bias and tank_capacitor 7, 4 and 3 s, 610 s in all. One wakeup run takes 6.2 to 7.6 min a corner on one core at the 5 ps step of T1, the flow about 1 min and the iip3 bench about 3 min. With the low-gain mode's
+       compression and mode_switch benches and four drawn blocks: install 3 s, build 1 s, tests 38 s (298), ``signoff run
+       signoff/hulrx.toml`` 1101 s, the four block configurations 4 to 6 s each, 1161 s in all (clean clone of fe7b622, empty HOME,
+       CI=true).
    * - R6
      - Lg sized without Cb resonates near 2.64 GHz.
      - minor
