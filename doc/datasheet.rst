@@ -457,7 +457,7 @@ is powered down and wakes in the mode that the pin then holds.
    * - Figure
      - Value
    * - Pin edge to the switches
-     - 2 to 3 clock cycles and the driver, 63 to 94 ns at 32 MHz
+     - 2 to 3 clock cycles and the driver, 63 to 94 ns at 32 MHz, from the sequencer's count, not simulated
    * - Pin edge to the gain within 1 dB of its new value, to low gain
      - 0.113 to 0.115 us
    * - Pin edge to the gain within 1 dB of its new value, to high gain
