@@ -25,7 +25,7 @@ xcore gate_input src casg rfout iref bias_en bias_en_b fast_charge fast_charge_b
 * a smaller cex lowers the noise figure at ss_hot (3.65 db with the 13 um cex
 * of the equations, 2.86 db here), and this ls holds the real part at the
 * source plane near 30 ohm at the fast corners, so that s11 stays below -8 db
-* over lg within 10 %
+* over lg within 10 % on ideal supplies
 xls src vss coil l=1.3n q=8
 
 * low-gain network beside the core, on the gate input and on src

@@ -10,6 +10,7 @@ xcb2 rfg in sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * in the drawn strip; set on the extracted core with lg and ls, where the
 * noise figure at ss_hot fell with every step down from the 0.34 pf of the
 * equations, and at 9 um s11 still holds -8 db with lg 10 % off either way
+* on ideal supplies
 xcex rfg src sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * m1 and m2, 40 cascode pairs of 5/0.15 fingers, each pair on one diffusion

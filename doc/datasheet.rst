@@ -126,7 +126,7 @@ Ports
    * - RFIN
      - input
      - VDD
-     - RF input, after the off-chip Lg of 6.9 nH (within 10 %)
+     - RF input, after the off-chip Lg of 6.9 nH
    * - RFOUT
      - output
      - VDD
@@ -375,7 +375,8 @@ cap corner, and low gain peaks 20 to 30 MHz lower (``make plots``, which runs ``
 compression --corner tt,ss_hot,ff_hot --samples 0``, extracted blocks). S11 has its minimum above the band, at 2.52 GHz at tt, and
 the match's worst corners are the fast ones, where the real part at the source plane falls to about 29 ohm. Before the low-gain
 network was added, the match held -8 dB with the off-chip Lg within 10 % of 6.9 nH at every corner, and not with Lg 20 % low
-(-7.1 dB at ff_cold); that sweep has not been run again with the network.
+(-7.1 dB at ff_cold); that sweep has not been run again with the network. In the package, S11 fails -8 dB at ff_cold with Lg
+10 % low.
 
 Low-gain mode
 -------------
@@ -538,6 +539,8 @@ input buffers and the switch drivers return to VSS_AO, so that the clock's edges
      - to the off-chip Lg, whose return is the board's ground
    * - RFOUT
      - to the mixer quad; its supply return is the board's ground
+
+VSS's wire adds to Ls. S11 meets -8 dB with it at 0.5 nH, and fails at ff_cold with 0.7 nH and at ff_cold and ff_hot with 1 nH.
 
 The package bench is the stability bench with these wires on VDD, VSS, VDD_AO and VSS_AO, the switch gates driven by the macro's own
 drivers from the logic's rails, and the clock buffer on VSS_AO (``signoff run signoff/hulrx.toml``, extracted). Its four rows

@@ -399,6 +399,12 @@ noise figure in high gain, and the README and the datasheet give every figure wi
      - doc/records/tap_distance.txt: 6.086 um in lna_core (the fast-charge nfet), 4.170 um in cascode_bias, 3.716 um in
        low_gain_network. doc/records/antenna_routes.txt: the tightest net is lna_core's bias_en_b (0.30 um2 of gate), 155 um on met1
        and 71 um on met3 or met4.
+   * - D1
+     - The documents allowed a 1 nH VSS wire, and Lg 10 % low in the package, where S11 fails -8 dB.
+     - minor
+     - The README and the datasheet state where the match holds.
+     - documents only
+     - no run
 
 Crossings
 ---------

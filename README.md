@@ -8,7 +8,8 @@ bypasses during wake-up. A SystemVerilog sequencer on an always-on supply runs t
 radio selects a low-gain mode through LOW_GAIN, which switches a capacitor across Ls and a shunt resistor onto the gate input, so that
 M1 itself carries about 11 dB less signal. Every supply and ground pin reaches the board through a bond wire, so Ctune returns to
 VDD, a damped decoupling block (5 pF with 82 ohm) lies across VDD and VSS, and the sequencer, its buffers and its drivers return to a
-ground pin of their own, VSS_AO. The macro stays stable with wires of 0.25 to 1 nH.
+ground pin of their own, VSS_AO. The macro stays stable with wires of 0.25 to 1 nH. The match is centred with 0.5 nH on VSS, whose
+wire adds to Ls, and with 1 nH there S11 fails the -8 dB limit at the fast corners.
 
 ```
   off-chip                 macro (VDD, VSS; Cdec + Rdec between them)
